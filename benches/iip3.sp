@@ -1,0 +1,41 @@
+* LNA input IP3, two tones at 1.60 and 1.64 GHz
+.include $ROOT/netlist/lna.spice
+
+* supply through the bond wire
+Vsup vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vcc 0.1
+
+* enable held high through its driver resistance
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* reference current source with its output impedance
+Iref 0 iref 100u
+Rref iref 0 1meg
+Cref iref 0 0.5p
+
+* two -30 dBm tones from 50 ohm; 20 mV is the open-circuit peak of each
+Vtone1 tone1 0 dc 0 sin(0 20m 1.60e9)
+Vtone2 tone tone1 dc 0 sin(0 20m 1.64e9)
+Rsrc tone rfin 50
+Xpad rfin 0 cparasitic c=150f
+Xdut rfin rfout en iref vcc 0 lna
+Rload rfout 0 50
+
+.save v(rfout) i(Vsup)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option method=gear
+
+* settle for four 25 ns windows, then two windows for the DFT
+tran 10p 150n 0 10p
+meas tran idd_ma avg i(Vsup) from=100n to=150n
+let idd_ma = -idd_ma*1e3
+echo "idd_ma = $&idd_ma"
+wrdata iip3.dat v(rfout)
+.endc
+.end

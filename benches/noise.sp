@@ -1,0 +1,72 @@
+* LNA noise figure and input-stage noise parameters at 1.6 GHz
+.include $ROOT/netlist/lna.spice
+
+* whole amplifier: noiseless 50 ohm source and load, so that the figure is
+* the amplifier's own; 4 k 290 K R of the source is added below
+Vsup vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vcc 0.1
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Iref 0 iref 100u
+Rref iref 0 1meg
+Cref iref 0 0.5p
+Vs vs 0 dc 0 ac 1
+Rs vs rfin 50 noisy=0
+Xpad rfin 0 cparasitic c=150f
+Xdut rfin rfout en iref vcc 0 lna
+Rload rfout 0 50 noisy=0
+
+* input stage alone, the core with Le and the output match, driven at IN
+* from a noiseless source Rsn + j w Lsn that the loop below steps
+Vsupn vsupn 0 {vdd}
+Lbondn vsupn vbondn 1n
+Rbondn vbondn vccn 0.1
+Venn en_driven 0 {vdd}
+Renn en_driven enn 1k
+Irefn 0 irefn 100u
+Rrefn irefn 0 1meg
+Crefn irefn 0 0.5p
+Vsn vsn 0 dc 0 ac 1
+Rsn vsn xn 50 noisy=0
+Lsn xn inn 1n
+Xcoren inn e1n c2n enn irefn vccn 0 lna_core
+Xlen e1n 0 coil l={lna_le}
+Xomn c2n rfoutn vccn 0 output_match
+Rloadn rfoutn 0 50 noisy=0
+
+.control
+set num_threads=1
+let kt0 = 1.380649e-23*290
+compose rsl values 50 30 80 50 50 100
+compose xsl values 80 80 80 40 120 0
+let step = 0
+let rsrc = 0
+let xsrc = 0
+let ls = 0
+let vnp = 0
+
+* noise figure at RFIN
+* a one-point noise run leaves its spectrum in the current plot
+noise v(rfout) Vs lin 1 1.6e9 1.6e9 1
+let vn = inoise_spectrum
+let nf_db = 10*log10(1 + vn^2/(4*kt0*50))
+echo "nf_db = $&nf_db"
+print all > noise_contributions.txt
+
+* noise parameters of the input stage at IN, from six source impedances
+* around the expected optimum near 50 + j80 ohm
+echo "rs xs vn" > noise_fit.dat
+repeat 6
+  let rsrc = rsl[step]
+  let xsrc = xsl[step]
+  let ls = xsrc/(2*pi*1.6e9) + 1e-15
+  alter Rsn = $&rsrc
+  alter Lsn = $&ls
+  noise v(rfoutn) Vsn lin 1 1.6e9 1.6e9 1
+  let vnp = inoise_spectrum
+  echo "$&rsrc $&xsrc $&vnp" >> noise_fit.dat
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+* LNA top level
+* Lb and Le are lumped coils of Q 15 outside the drawn core. Le sets Re(Zin)
+* to 50 ohm, and Lb tunes out the rest of the input reactance at 1.6 GHz.
+
+.param lna_lb=9n
+.param lna_le=0.7n
+
+.subckt lna RFIN RFOUT EN IREF VCC GND
+
+* base coil
+Xlb RFIN IN coil l={lna_lb}
+
+* drawn core
+Xcore IN E1 C2 EN IREF VCC GND lna_core
+
+* emitter degeneration
+Xle E1 GND coil l={lna_le}
+
+* load, output match and supply decoupling
+Xom C2 RFOUT VCC GND output_match
+
+.ends lna
