@@ -33,8 +33,8 @@ option method=gear
 
 * settle for four 25 ns windows, then two windows for the DFT
 tran 10p 150n 0 10p
-meas tran idd_ma avg i(Vsup) from=100n to=150n
-let idd_ma = -idd_ma*1e3
+meas tran idd_avg avg i(Vsup) from=100n to=150n
+let idd_ma = -idd_avg*1e3
 echo "idd_ma = $&idd_ma"
 wrdata iip3.dat v(rfout)
 .endc

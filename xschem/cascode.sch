@@ -112,10 +112,10 @@ C {lab_pin.sym} 580 -300 0 0 {name=lQ2_7b lab=B2}
 C {lab_pin.sym} 620 -270 0 1 {name=lQ2_7e lab=CX}
 C {lab_pin.sym} 620 -300 0 1 {name=lQ2_7s lab=GND}
 T {Q2: 7 units of Nx=10, half of Q1, to keep the capacitance at CX and C2 small} 0 -370 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbe model=cap_cmim w=19.5e-6 l=19.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbe model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=lCbea lab=B1}
 C {lab_pin.sym} 1600 30 0 1 {name=lCbeb lab=E1}
-T {Cbe: sets Ropt of the input stage to 50 ohm; bottom plate on E1} 1620 -10 0 0 0.2 0.2 {}
+T {Cbe: 0.44 pF moves Ropt of the input stage from 93 to 50 ohm; bottom plate on E1} 1620 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=Cdc model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -330 0 1 {name=lCdca lab=B1}
 C {lab_pin.sym} 1600 -270 0 1 {name=lCdcb lab=IN}

@@ -9,7 +9,7 @@ Q2_UNITS = 7
 PITCH = 100
 
 # passive sizes, in metres of cap_cmim side
-CBE_SIDE = "19.5e-6"
+CBE_SIDE = "17e-6"
 CDC_SIDE = "57e-6"
 
 # estimated wire loads, net and value
@@ -69,7 +69,7 @@ def schematic():
     # noise-match capacitor and DC block
     lines += two_pin("sg13g2_pr/cap_cmim.sym", "Cbe", 1600, 0, "B1", "E1",
                      f"model=cap_cmim w={CBE_SIDE} l={CBE_SIDE} m=1 spiceprefix=X")
-    lines.append(text("Cbe: sets Ropt of the input stage to 50 ohm; bottom plate on E1", 1620, -10))
+    lines.append(text("Cbe: 0.44 pF moves Ropt of the input stage from 93 to 50 ohm; bottom plate on E1", 1620, -10))
     lines += two_pin("sg13g2_pr/cap_cmim.sym", "Cdc", 1600, -300, "B1", "IN",
                      f"model=cap_cmim w={CDC_SIDE} l={CDC_SIDE} m=1 spiceprefix=X")
     lines.append(text("Cdc: 4.9 pF, -j20 ohm at 1.6 GHz, small against Zopt; under the 5,625 um2 MIM limit",

@@ -1,0 +1,166 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cascode base bias} -400 -320 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=B2}
+C {iopin.sym} -400 -160 0 0 {name=p2 lab=CX}
+C {ipin.sym} -400 -120 0 0 {name=p3 lab=EN}
+C {ipin.sym} -400 -80 0 0 {name=p4 lab=ENB}
+C {iopin.sym} -400 -40 0 0 {name=p5 lab=VCC}
+C {iopin.sym} -400 0 0 0 {name=p6 lab=GND}
+T {EN is not used inside. The
+header runs from ENB.} -400 40 0 0 0.15 0.15 {}
+T {Divider, header and bypass} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MH
+l=0.4u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.8p as=6.8p pd=20.76u ps=41.36u}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VCC}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TOP}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VCC}
+T {Opens the divider at its
+top while EN is low, so B2
+falls through R2 and QD.
+Two 10 um fingers give 280
+to 450 ohm, counted into
+R1.} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1
+w=0.5e-6
+l=4.1e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=TOP}
+C {lab_pin.sym} 200 30 0 1 {name=l6 lab=B2}
+T {2.2 kohm. With the header
+it puts B2 about 0.25 V
+below VCC and balances
+the largest VCE of Q1 and
+Q2 at 2.1 V. A 10% error
+in R1 moves CX by only
+25 mV.} 160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2
+w=0.5e-6
+l=19.4e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=B2}
+C {lab_pin.sym} 400 30 0 1 {name=l8 lab=BD}
+T {10 kohm. CX is close to
+the drop across R2, so it
+sets CX near 1.0 V with
+about 0.1 mA.} 360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=BD}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=BD}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=GND}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=GND}
+T {Nx=2 at 0.1 mA runs the
+current density of Q2
+(about 50 uA an emitter),
+so its Vbe tracks Q2's.} 560 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CB1
+model=cap_cmim
+w=52e-6
+l=52e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=B2}
+C {lab_pin.sym} 800 30 0 1 {name=l14 lab=GND}
+T {1 of 3. 52 um (2,704 um2,
+under rule MIM.g) is
+4.06 pF. The three give
+12.2 pF, 11.0 pF at
+cap_bcs, above the 10 pF
+that keeps the common-base
+stage stable.} 760 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CB2
+model=cap_cmim
+w=52e-6
+l=52e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 1 {name=l15 lab=B2}
+C {lab_pin.sym} 1000 30 0 1 {name=l16 lab=GND}
+T {2 of 3, 4.06 pF} 960 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CB3
+model=cap_cmim
+w=52e-6
+l=52e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l17 lab=B2}
+C {lab_pin.sym} 1200 30 0 1 {name=l18 lab=GND}
+T {3 of 3, 4.06 pF} 1160 50 0 0 0.15 0.15 {}
+T {Cascode node keeper} 0 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MKU
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {lab_pin.sym} 20 370 0 1 {name=l19 lab=VCC}
+C {lab_pin.sym} -20 400 0 0 {name=l20 lab=CX}
+C {lab_pin.sym} 20 430 0 1 {name=l21 lab=CX}
+C {lab_pin.sym} 20 400 0 1 {name=l22 lab=VCC}
+T {Upper half. Minimum width
+and the longest length of
+the HV PCell (10 um)
+keep the pair at 30 to
+110 nA. It holds CX at
+VCC/2 while EN is low, so
+Q1 and Q2 share the supply.} -40 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MKL
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {lab_pin.sym} 320 370 0 1 {name=l23 lab=CX}
+C {lab_pin.sym} 280 400 0 0 {name=l24 lab=GND}
+C {lab_pin.sym} 320 430 0 1 {name=l25 lab=GND}
+C {lab_pin.sym} 320 400 0 1 {name=l26 lab=CX}
+T {Lower half, identical to
+MKU and in its own well
+(bulk on CX). The pair
+adds 14 fF at CX, 0.1% of
+the node's admittance at
+1.6 GHz.} 260 450 0 0 0.15 0.15 {}
+T {Estimated wire loads} 800 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=l27 lab=B2}
+C {lab_pin.sym} 800 430 0 1 {name=l28 lab=GND}
+T {Bus over the
+bypass array} 760 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 950 400 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 950 370 0 1 {name=l29 lab=CX}
+C {lab_pin.sym} 950 430 0 1 {name=l30 lab=GND}
+T {Keeper tap} 910 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 370 0 1 {name=l31 lab=TOP}
+C {lab_pin.sym} 1100 430 0 1 {name=l32 lab=GND}
+T {Header to R1} 1060 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1250 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1250 370 0 1 {name=l33 lab=BD}
+C {lab_pin.sym} 1250 430 0 1 {name=l34 lab=GND}
+T {R2 to QD} 1210 460 0 0 0.15 0.15 {}
