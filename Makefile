@@ -11,10 +11,12 @@ CORE_LEAVES := cascode bias_mirror cascode_bias
 NETLIST := build/netlist
 LEAF_NETLISTS := $(LEAVES:%=$(NETLIST)/leaf/%.spice)
 BENCHES := sparam noise iip3 dc function
-PYTHON ?= python3
+VENV := build/venv
+# the benches' measurement scripts run on the project's own Python packages
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: all netlists test test-meas signoff bench-tt clean
+.PHONY: all netlists venv test test-meas signoff bench-tt clean
 
 all: netlists
 
@@ -42,14 +44,24 @@ $(NETLIST)/output_match.spice: models/coil.spice $(NETLIST)/leaf/output_match.sp
 	@{ echo "* output_match with the coil model, written by make from models/coil.spice and xschem/"; \
 	   cat $^; } > $@
 
+# Python packages the project imports
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@echo "install Python packages into $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	@touch $@
+
 # measurement code tests, then the whole sign-off of each configuration
 test: netlists test-meas signoff
 
-test-meas:
-	$(PYTHON) -m pytest tests
+test-meas: venv
+	python3 -m pytest tests
 
 # run every configuration, then fail if any failed
-signoff: netlists
+signoff: netlists venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -58,7 +70,7 @@ signoff: netlists
 	exit $$status
 
 # the amplifier's benches at typical, without mismatch
-bench-tt: netlists
+bench-tt: netlists venv
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench at tt"; \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \

@@ -88,7 +88,10 @@ are in the README's table of results.
        emitter rises to 1.6 to 1.8 V, and all of it is across Q1. The plan
        read VCE only with EN high, so the rows passed while the part sat in
        standby above the limit.
-     - FIX_R1
+     - The divider is opened at its top by an HV PMOS header, and a keeper of
+       two identical diode-connected long HV PMOS devices, each in its own
+       well, holds CX at VCC / 2 when EN is low. It draws 28 to 112 nA. Every
+       HBT's VCE with EN low is 1.05 V at 2.1 V at every corner.
      - dc and core_dc read every HBT's VCE with EN high and with EN low;
        vce_max_v is the larger of the two states
    * - R2

@@ -46,3 +46,40 @@ The first noise runs terminated RFOUT in a noisy 50 ohm resistor, whose noise
 added about 0.17 dB. The load stands for the next stage, whose noise belongs
 to that stage's own figure, so both the source and the load resistor are
 noiseless and 4 k 290 K R of the source is added in the noise factor.
+
+Reference loop ringing
+----------------------
+
+The diode-connected reference first had only its filter capacitor on the
+IREF node. A 5% step of IREF overshot the reference node by 35% at tt and by
+84% at fast_cold. Rmatch (175 kohm), with the base resistance and about
+35 fF at the reference's base node, puts a second pole close to the loop's
+crossover. A 0.15 pF cap_cmim across Rmatch (CL) cancels it, and the
+overshoot is below 0.1% at every corner. Note that the supply current at
+turn-on cannot show this ringing, because Rfeed and the capacitance at B1
+filter it before it reaches Q1.
+
+Weak divider header
+-------------------
+
+A 4 um HV PMOS header on the cascode divider (about 1 kohm) pulled CX down by
+0.1 V. The header is 20 um wide (280 to 450 ohm on) and is counted into R1.
+
+Q1 overstressed at the enable edge (open)
+-----------------------------------------
+
+With VCC at 2.1 V, B2 rises in about 30 ns (R1 with the 12 pF bypass), while
+Q1 needs about 100 ns to turn on because the 100 uA reference must charge
+Cdc through Rfeed. Q2 then lifts CX, and Q1's VCE peaks at 1.58 to 1.67 V
+for 50 to 80 ns while Q1 carries under 10 uA. A slower header drive was
+tried and moved the stress to Q2 (1.9 to 2.1 V at slow_hot), so it was not
+kept. The DC rows are not affected. This case is open and listed in
+signoff/pending.
+
+Q2 above 1.3 V after the disable edge (open)
+--------------------------------------------
+
+After EN falls, Q1's decaying current pulls CX down before the keeper's tens
+of nA restore VCC / 2. Q2's VCE peaks at 1.29 to 1.40 V at 2.1 V and stays
+above 1.3 V for up to 0.68 us at slow_cold, with Q2 off. This case is open
+together with the one above.
