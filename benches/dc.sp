@@ -68,6 +68,11 @@ echo "off_current_ua = $&off_ua"
 echo "vce_q1_off_v = $&vq1_off"
 echo "vce_q2_off_v = $&vq2_off"
 
+* largest VCE of any HBT with EN low
+compose vces_off values $&vq1_off $&vq2_off $&vqref_off $&vqd_off
+let vce_max_off_v = vecmax(vces_off)
+echo "vce_max_off_v = $&vce_max_off_v"
+
 * largest VCE of any HBT over both states
 compose vces values $vces_on $&vq1_off $&vq2_off $&vqref_off $&vqd_off
 let vce_max_v = vecmax(vces)
