@@ -92,8 +92,9 @@ are in the README's table of results.
        two identical diode-connected long HV PMOS devices, each in its own
        well, holds CX at VCC / 2 when EN is low. It draws 28 to 112 nA. Every
        HBT's VCE with EN low is 1.05 V at 2.1 V at every corner.
-     - dc and core_dc read every HBT's VCE with EN high and with EN low;
-       vce_max_v is the larger of the two states
+     - dc and core_dc read every HBT's VCE with EN high and with EN low, and
+       vce_max_v is the larger of the two states; the project's own row
+       vce_disabled holds the EN-low state at 2.1 V and every corner
    * - R2
      - medium
      - The RF rows hold for extracted transistors, but the whole-amplifier

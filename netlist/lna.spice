@@ -1,6 +1,8 @@
 * LNA top level
 * Lb and Le are lumped coils of Q 15 outside the drawn core. Le sets Re(Zin)
 * to 50 ohm, and Lb tunes out the rest of the input reactance at 1.6 GHz.
+* ngspice treats a node named GND as its global ground, even as a subcircuit
+* port, so every bench must tie GND to node 0 and no other ground can be used.
 
 .param lna_lb=9n
 .param lna_le=0.7n

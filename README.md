@@ -33,6 +33,7 @@ Every figure below comes from `signoff run signoff/lna.toml` and `signoff run si
 | IIP3 (dBm) | at least -16 | -8.72 | -8.52 | -8.52 | -8.54 | schematic, iip3 |
 | supply power (mW) | at most 10 at tt | 6.86 | | | | schematic, dc |
 | largest HBT VCE at 2.1 V (V) | at most 1.3 | 1.051 | 1.088 | 1.076 | 1.069 | schematic, dc |
+| largest HBT VCE with EN low at 2.1 V (V) | at most 1.3 | 1.050 | 1.050 | 1.050 | 1.050 | schematic, dc |
 | largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.051 | 1.087 | 1.076 | 1.069 | schematic, core_dc |
 | transient gain after the EN edge (dB) | at least 12 | 17.18 | 18.05 | 15.68 | 18.33 | schematic, function |
 | turn-on, EN edge to 5% (us) | at most 5 | 0.159 | 0.195 | 0.161 | 0.155 | schematic, function |
@@ -54,6 +55,14 @@ The benches print more figures than the rows judge. These figures are from the s
 Ropt is held within 10% of 50 ohm at typical, where it is 49.9 ohm. The input stage is the core with Le and the output match, driven at IN, and its noise parameters come from a fit of six .noise runs at different source impedances. Q1's collector current over the 30 mismatch samples was 3.22 mA on average, with a sigma of 0.08 mA and a largest value of 3.37 mA. The IIP3 bench was run once at slow_cold on the first cut, because the cold corners were expected to be the most at risk for linearity, and it gave -8.52 dBm, 7.5 dB above the limit.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Bias, enable and standby
+
+The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitor on that node is the reference loop's dominant pole. A 0.15 pF capacitor across Rmatch cancels the pole at the reference's base, which would otherwise make the loop ring. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.2 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at Q2's current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in three pieces.
+
+EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin, which turns off the reference and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and Q2 share the supply and neither sees more than 1.05 V at 2.1 V. The standby current is leakage and the keeper's tens of nA, under 0.12 uA at every corner.
+
+Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc and function benches and held at VCC in the small-signal and two-tone benches. The supply power counts the reference current at VCC.
 
 ## Ports
 
