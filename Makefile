@@ -9,7 +9,6 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 LEAVES := cascode bias_mirror cascode_bias output_match
 CORE_LEAVES := cascode bias_mirror cascode_bias
 NETLIST := build/netlist
-LEAF_NETLISTS := $(LEAVES:%=$(NETLIST)/leaf/%.spice)
 BENCHES := sparam noise iip3 dc function
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages

@@ -37,6 +37,8 @@ Rloadn rfoutn 0 50 noisy=0
 
 .control
 set num_threads=1
+* define every vector before the first analysis, so that it lives in the
+* const plot, which the plots of later noise runs still see
 let kt0 = 1.380649e-23*290
 compose rsl values 50 30 80 50 50 100
 compose xsl values 80 80 80 40 120 0
