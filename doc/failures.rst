@@ -73,7 +73,12 @@ Q1 needs about 100 ns to turn on because the 100 uA reference must charge
 Cdc through Rfeed. Q2 then lifts CX, and Q1's VCE peaks at 1.58 to 1.67 V
 for 50 to 80 ns while Q1 carries under 10 uA. A slower header drive was
 tried and moved the stress to Q2 (1.9 to 2.1 V at slow_hot), so it was not
-kept. The DC rows are not affected. This case is open and listed in
+kept. Clamps of two diode-connected npn13G2 in series from CX to GND and
+from VCC to CX were tried next. With Nx=10 they held Q1's peak to 1.16 V at
+slow_hot and 1.30 V at tt, but only to 1.48 V at slow_cold, where two Vbe
+clamp near 1.45 V, and their leakage raised the standby current to 1.3 uA
+at slow_hot, above its 1 uA goal. They were not kept either. The DC rows are
+not affected. This case is open and listed in
 signoff/pending.
 
 Q2 above 1.3 V after the disable edge (open)
