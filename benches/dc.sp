@@ -74,7 +74,7 @@ let vce_max_off_v = vecmax(vces_off)
 echo "vce_max_off_v = $&vce_max_off_v"
 
 * largest VCE of any HBT over both states
-compose vces values $vces_on $&vq1_off $&vq2_off $&vqref_off $&vqd_off
+compose vces values $vces_on $&vce_max_off_v
 let vce_max_v = vecmax(vces)
 echo "vce_max_v = $&vce_max_v"
 .endc
