@@ -9,15 +9,25 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 LEAVES := cascode bias_mirror cascode_bias output_match
 CORE_LEAVES := cascode bias_mirror cascode_bias
 NETLIST := build/netlist
-BENCHES := sparam noise iip3 dc function
+BENCHES := sparam noise iip3 dc function edges
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
+CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_with_fast_passives fast_with_slow_passives
+CROSSING_BENCHES := sparam noise dc core_dc edges reference_step
+CROSSING_RUNS := build/crossings
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# KLayout's own Python, which loads the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists venv test test-meas signoff bench-tt clean
+# a recipe that fails leaves no half-made target behind
+.DELETE_ON_ERROR:
 
-all: netlists
+.PHONY: all netlists layout layout-plot venv test test-meas signoff bench-tt crossings clean
+
+all: netlists layout
 
 netlists: $(NETLIST)/lna_core.spice $(NETLIST)/output_match.spice
 
@@ -43,6 +53,29 @@ $(NETLIST)/output_match.spice: models/coil.spice $(NETLIST)/leaf/output_match.sp
 	@{ echo "* output_match with the coil model, written by make from models/coil.spice and xschem/"; \
 	   cat $^; } > $@
 
+# device cells from the kit's PCells, then the core drawn by Magic
+# Magic runs in a folder of its own, because it would load a stale .mag
+# from the working folder in place of a new cell.
+layout: $(LAYOUT)/lna_core.gds
+
+$(LAYOUT)/cells/done: layout/devices.py
+	@rm -rf $(@D)
+	$(PYTHON_EXE) layout/devices.py $(@D)
+	@touch $@
+
+$(LAYOUT)/lna_core.gds: layout/lna_core.tcl layout/bias.tcl $(LAYOUT)/cells/done
+	@rm -f $(LAYOUT)/*.mag $@
+	@echo "draw $@"
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lna_core.tcl) \
+	  < /dev/null > magic.log 2>&1
+	@! grep -iE 'error|wrong # args|invalid command|can.t read' $(LAYOUT)/magic.log || \
+	  { echo "Magic failed, see $(LAYOUT)/magic.log"; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/magic.log"; exit 1; }
+
+# picture of the drawn core, committed with its generator
+layout-plot: $(LAYOUT)/lna_core.gds venv
+	python3 layout/plot.py $< doc/lna_core_layout.png
+
 # Python packages the project imports
 venv: $(VENV)/installed
 
@@ -54,13 +87,13 @@ $(VENV)/installed: requirements.txt
 	@touch $@
 
 # measurement code tests, then the whole sign-off of each configuration
-test: netlists test-meas signoff
+test: netlists layout test-meas signoff
 
 test-meas: venv
 	python3 -m pytest tests
 
 # run every configuration, then fail if any failed
-signoff: netlists venv
+signoff: netlists layout venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -69,12 +102,23 @@ signoff: netlists venv
 	exit $$status
 
 # the amplifier's benches at typical, without mismatch
-bench-tt: netlists venv
+bench-tt: netlists layout venv
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench at tt"; \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	signoff sim signoff/lna_core.toml core_dc --corner tt --samples 0
+
+# each block's shortest bench once at each crossing, three runs at a time, outside CI
+crossings: netlists layout venv
+	@rm -rf $(CROSSING_RUNS)
+	@mkdir -p $(CROSSING_RUNS)/logs
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; \
+	done | xargs -P 3 -L 1 sh -c 'echo "bench $$0 at $$1"; \
+	  signoff sim -j 1 crossings/lna.toml $$0 --corner $$1 --out $(CROSSING_RUNS)/$$0_$$1 \
+	    > $(CROSSING_RUNS)/logs/$$0_$$1.log 2>&1 || echo "bench $$0 at $$1 failed"'
+	python3 crossings/crossings.py $(CROSSING_RUNS) crossings/lna.toml doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ meas tran vcx_on avg v(xcore.cx) from=2.8u to=3u
 meas tran ve1_on avg v(e1) from=2.8u to=3u
 meas tran vc2_on avg v(c2) from=2.8u to=3u
 meas tran vqref_on avg v(iref) from=2.8u to=3u
-meas tran vqd_on avg v(xcore.xcb.bd) from=2.8u to=3u
+meas tran vqd_on avg v(xcore.bd) from=2.8u to=3u
 let vq1_on = vcx_on - ve1_on
 let vq2_on = vc2_on - vcx_on
 echo "vce_q1_v = $&vq1_on"
@@ -50,7 +50,7 @@ meas tran vcx_off avg v(xcore.cx) from=2.8u to=3u
 meas tran ve1_off avg v(e1) from=2.8u to=3u
 meas tran vc2_off avg v(c2) from=2.8u to=3u
 meas tran vqref_off avg v(iref) from=2.8u to=3u
-meas tran vqd_off avg v(xcore.xcb.bd) from=2.8u to=3u
+meas tran vqd_off avg v(xcore.bd) from=2.8u to=3u
 let vq1_off = vcx_off - ve1_off
 let vq2_off = vc2_off - vcx_off
 echo "vce_q1_off_v = $&vq1_off"

@@ -35,7 +35,7 @@ meas tran vcx_on avg v(xdut.xcore.cx) from=2.8u to=3u
 meas tran ve1_on avg v(xdut.e1) from=2.8u to=3u
 meas tran vc2_on avg v(xdut.c2) from=2.8u to=3u
 meas tran vqref_on avg v(iref) from=2.8u to=3u
-meas tran vqd_on avg v(xdut.xcore.xcb.bd) from=2.8u to=3u
+meas tran vqd_on avg v(xdut.xcore.bd) from=2.8u to=3u
 let vq1_on = vcx_on - ve1_on
 let vq2_on = vc2_on - vcx_on
 meas tran vsup_on avg v(vsup) from=2.8u to=3u
@@ -60,7 +60,7 @@ meas tran vcx_off avg v(xdut.xcore.cx) from=2.8u to=3u
 meas tran ve1_off avg v(xdut.e1) from=2.8u to=3u
 meas tran vc2_off avg v(xdut.c2) from=2.8u to=3u
 meas tran vqref_off avg v(iref) from=2.8u to=3u
-meas tran vqd_off avg v(xdut.xcore.xcb.bd) from=2.8u to=3u
+meas tran vqd_off avg v(xdut.xcore.bd) from=2.8u to=3u
 let vq1_off = vcx_off - ve1_off
 let vq2_off = vc2_off - vcx_off
 let off_ua = -idd_off*1e6

@@ -4,10 +4,13 @@ Design review
 The plan of the amplifier was reviewed before design by reviewers who had
 only the specification and the plan. They worked concrete cases through it by
 hand from the kit's model cards, and no circuit was simulated at that stage.
-A second review of the plan added two cases (R1 and R2 below). Every case is
-kept here with the fix that the design carries and the run that covers it.
-A run named here is a signoff bench on the schematic netlists. The results
-are in the README's table of results.
+A second review of the plan added two cases (R1 and R2 below), and a review
+of the first circuit, which ran CI and benches of its own on the schematic
+netlists, added cases A to H. Every case is kept here with the fix that the
+design carries and the run that covers it. A run named here is a signoff
+bench of signoff/lna.toml or signoff/lna_core.toml on the core extracted from
+its layout, unless it says otherwise. The results are in the README's table
+of results.
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +68,26 @@ are in the README's table of results.
      - The helper loop had a phase margin of 2 to 15 degrees, and K and delta
        cannot see a bias loop.
      - The helper is gone. The diode-connected reference is a local loop with
-       its dominant pole on the reference node's filter capacitor, and its
-       settling is shown at turn-on.
-     - function at slow_cold and fast_cold (overshoot_pct)
+       its dominant pole on the reference node's filter capacitors (CF and
+       CF2). Its settling is shown by a 5% step of the reference current and
+       at turn-on, on the extracted core.
+     - reference_step at every corner (reference_overshoot_pct, the project's
+       row reference_loop, at most 25%); function at every corner
+       (turn_on_us, overshoot_pct)
    * - 7
      - medium
      - The planned circuit fault (Cbe left out) moves Zin far off 50 ohm but
        leaves NF almost unchanged, so a fault aimed at nf catches nothing.
      - The fault is aimed at the s11 row. It still moves the model's S11 and
        noise parameters.
-     - not built yet (signoff/pending)
+     - not built yet; the fault comes with the behavioural model, because it
+       must move a figure of the model too (signoff/pending)
    * - 8
      - low
      - A bypass of 10 pF needs more cap_cmim than one capacitor may have
        (5,625 um2, rule MIM.g).
      - Every large capacitor is split into pieces of at most 5,625 um2.
-     - DRC of the drawn core, not built yet (signoff/pending)
+     - DRC of the drawn core, zero errors (drc of signoff/lna_core.toml)
    * - R1
      - high
      - At 2.1 V with EN low, an NMOS that opens the cascode divider at its
@@ -102,8 +109,85 @@ are in the README's table of results.
        the build supplies the extracted core. Once the core is drawn and its
        leaves lose their wire loads, a layout with large wiring capacitance
        at Q1 could pass while the RF rows run on a core with no wiring.
-     - Not built yet. When the core is drawn, the whole-amplifier benches
-       must take the extracted lna_core netlist and fail when it is missing
-       or older than the layout, and any run that still uses the schematic
-       keeps the estimated wire loads.
-     - not built yet (signoff/pending)
+     - lna_core has its layout key in signoff/lna.toml, signoff/lna_core.toml
+       and the crossings configuration, so every row runs on the Magic
+       extraction of build/layout/lna_core.gds, which signoff makes from the
+       GDS on each run. A missing GDS fails every row. make rebuilds the GDS
+       from layout/lna_core.tcl and layout/bias.tcl before any sign-off, so it
+       is never older than its scripts. The leaves of the core dropped their
+       estimated wire loads. Only output_match keeps its own, because it is
+       not drawn.
+     - every bench of signoff/lna.toml, whose runs include the extracted core
+       (cells.spice in each run folder names it "extracted by Magic")
+   * - A
+     - high
+     - At 2.1 V the enable edges overstressed the cascode. After EN rose, Q1's
+       VCE peaked at 1.56 to 1.65 V for 50 to 80 ns, and after EN fell Q2's
+       VCE stayed above 1.3 V for up to 0.68 us at slow_cold. The DC rows
+       could not see it. Q2 carries no current during the rise: B2's edge
+       reaches CX through Q2's base-emitter capacitance (about 0.22 pF), so
+       a current path for Q2 would not help.
+     - A reservoir on CX, an rppd of 10 kohm (RH) in series with a cap_cmim
+       of 3.0 pF (CH) to GND, takes most of that charge. Neither carries DC
+       current, so the bias and the standby current are unchanged. The
+       largest VCE over both edges is 1.17 V at 2.1 V at every corner.
+     - edges at 2.1 V at every corner (vce_edge_max_v, the project's row
+       vce_edges), and at the four crossings
+   * - B
+     - medium
+     - S11 at fast_cold was -11.5 dB on the schematic, and the real wiring at
+       B1 and E1 moves Zin once the core is drawn. On the first extraction
+       Ropt fell to 44.4 ohm at tt.
+     - The match was re-centred on the extracted core. Cbe went from 0.44 to
+       0.35 pF (15 um), which takes in the 30 fF of B1 to E1 wiring, and Lb
+       from 9 to 10 nH. Ropt is 49.0 ohm at tt, and S11 is -15.0 dB or better
+       at every corner.
+     - sparam and noise at every corner; sparam at the four crossings
+   * - C
+     - medium
+     - The planned fault that cut the B2 bypass to 1 pF, aimed at rollett_k,
+       was not caught, because K stayed above 2.7 with 1 pF. A fault that
+       nothing catches tests nothing.
+     - That result is kept as a robustness finding: the common-base stage
+       stays stable with a tenth of its bypass. The planted circuit fault is
+       the divider header MH driven from EN instead of ENB, in the schematic
+       and the layout alike, so LVS still matches. S21 then falls to -54.5
+       to -58.6 dB.
+     - the fault header_from_en of signoff/lna.toml (spec:s21)
+   * - D
+     - medium
+     - The supply current rises with input power, from 3.3 mA with no signal
+       to 4.9 mA with two -20 dBm tones at tt, because Q1's base-emitter
+       junction rectifies into the resistive feed. No row sees it.
+     - Not built yet. The datasheet gives supply current, gain and IM3
+       against input power, and the input 1 dB compression point.
+     - not built yet (signoff/pending, datasheet)
+   * - E
+     - medium
+     - The resonant load swings C2 above VCC, so under a strong input Q2's
+       instantaneous VCE is far above the DC headroom row, and no figure
+       says what input the part survives.
+     - Not built yet. A sweep records the peak VCE of Q1 and Q2 up to 0 dBm,
+       and the datasheet states the largest input power at which no HBT's
+       peak VCE passes 1.6 V.
+     - not built yet (signoff/pending, datasheet)
+   * - F
+     - low
+     - Rfeed is the second noise source at tt (about 12% of the output noise
+       power) after the loss of Lb (about 48%), and nothing says so.
+     - Not built yet. The datasheet lists the noise contributors at tt.
+     - not built yet (signoff/pending, datasheet)
+   * - G
+     - low
+     - delta peaks at 0.1 GHz (0.97 to 0.98), where both ports reflect
+       through their DC blocks, which reads like a thin stability margin.
+     - The sparam bench prints the frequency of the lowest K and of the
+       largest delta (k_min_ghz, delta_max_ghz), and the README gives them.
+       The datasheet is not built yet.
+     - sparam at every corner; the datasheet is not built yet
+   * - H
+     - low
+     - The cascode schematic's note gave Q1 3.5 mA while it ran at 3.2 mA.
+     - The notes beside the devices give the simulated operating point. Q1
+       runs at 3.25 mA with a VCE of 0.97 V at tt on the extracted core.
+     - reading the schematics against dc at tt

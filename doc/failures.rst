@@ -65,26 +65,162 @@ Weak divider header
 A 4 um HV PMOS header on the cascode divider (about 1 kohm) pulled CX down by
 0.1 V. The header is 20 um wide (280 to 450 ohm on) and is counted into R1.
 
-Q1 overstressed at the enable edge (open)
------------------------------------------
+Q1 overstressed at the enable edge
+----------------------------------
 
 With VCC at 2.1 V, B2 rises in about 30 ns (R1 with the 12 pF bypass), while
 Q1 needs about 100 ns to turn on because the 100 uA reference must charge
-Cdc through Rfeed. Q2 then lifts CX, and Q1's VCE peaks at 1.58 to 1.67 V
-for 50 to 80 ns while Q1 carries under 10 uA. A slower header drive was
+Cdc through Rfeed. CX rose with B2, and Q1's VCE peaked at 1.56 to 1.65 V
+for 50 to 80 ns while Q1 carried under 10 uA. A slower header drive was
 tried and moved the stress to Q2 (1.9 to 2.1 V at slow_hot), so it was not
 kept. Clamps of two diode-connected npn13G2 in series from CX to GND and
 from VCC to CX were tried next. With Nx=10 they held Q1's peak to 1.16 V at
 slow_hot and 1.30 V at tt, but only to 1.48 V at slow_cold, where two Vbe
 clamp near 1.45 V, and their leakage raised the standby current to 1.3 uA
-at slow_hot, above its 1 uA goal. They were not kept either. The DC rows are
-not affected. This case is open and listed in
-signoff/pending.
+at slow_hot, above its 1 uA goal. They were not kept either.
 
-Q2 above 1.3 V after the disable edge (open)
---------------------------------------------
+The waveforms then showed that Q2 does not conduct during the rise. C2 stays
+at VCC, and B2 - CX is under 0.1 V at the peak. CX is carried up through
+Q2's base-emitter capacitance (about 0.22 pF for the seven devices in
+standby at slow_cold), which is about as large as the rest of the node's
+capacitance, so CX rose by 0.6 V for B2's 1.2 V step. A path for Q2's
+current to ground would not help, because there is no such current.
 
-After EN falls, Q1's decaying current pulls CX down before the keeper's tens
-of nA restore VCC / 2. Q2's VCE peaks at 1.29 to 1.40 V at 2.1 V and stays
-above 1.3 V for up to 0.68 us at slow_cold, with Q2 off. This case is open
-together with the one above.
+The fix is a reservoir on CX: an rppd of 10 kohm (RH) and a cap_cmim of
+3.0 pF (CH) in series from CX to GND, in the cascode bias. CH takes most of
+the charge that B2's edge pushes through Q2, which cuts CX's share of the
+step to about 6%, and RH hides CH from CX at RF. Neither device carries DC
+current, so the operating point and the standby current do not move. The
+sizes came from a sweep at slow_cold and 2.1 V, with Q1's largest VCE after
+the rising edge and Q2's after the falling edge:
+
+======== ======= ========== ========== ========
+RH       CH      Q1 (V)     Q2 (V)     kept
+======== ======= ========== ========== ========
+none     none    1.653      1.393      no
+40 kohm  0.60 pF 1.372      1.257      no
+10 kohm  0.60 pF 1.347      1.255      no
+40 kohm  2.06 pF 1.279      1.189      no
+10 kohm  2.06 pF 1.196      1.172      no
+2.5 kohm 2.06 pF 1.184      1.164      no
+10 kohm  3.04 pF 1.166      1.154      yes
+10 kohm  4.06 pF 1.149      1.144      no
+10 kohm  5.06 pF 1.139      1.138      no
+2.5 kohm 5.06 pF 1.116      1.129      no
+======== ======= ========== ========== ========
+
+The share depends on CH and hardly on RH, which confirms that the coupling
+is capacitive. CH of 3.0 pF leaves more than 0.1 V of margin at every corner
+for the smallest added area, and 10 kohm is the same device as R2. The edges
+bench reads the largest VCE of Q1, Q2, the reference and QD over a rising
+and a falling EN edge, and the row vce_edges holds it to 1.3 V at 2.1 V:
+
+=========== ========================== ==========================
+corner      without RH and CH (V)      with RH and CH (V)
+=========== ========================== ==========================
+tt          1.613 (rise), 1.317 (fall) 1.162 (rise), 1.105 (fall)
+slow_cold   1.653 (rise), 1.393 (fall) 1.166 (rise), 1.154 (fall)
+slow_hot    1.562 (rise), 1.285 (fall) 1.163 (rise), 1.125 (fall)
+fast_cold   1.631 (rise), 1.362 (fall) 1.159 (rise), 1.134 (fall)
+=========== ========================== ==========================
+
+RH adds about 0.1% of the output noise power at tt. S21 and the noise
+figure moved by at most 0.01 dB, IIP3 by 0.02 dB and the turn-on time by
+under 0.01 us.
+
+Q2 above 1.3 V after the disable edge
+-------------------------------------
+
+After EN falls, B1 collapses within about 30 ns, while B2 decays over
+several hundred ns through R2 and QD. The same base-emitter capacitance of
+Q2 carried CX down with B2, to 0.71 V at slow_cold, and only the keeper's
+tens of nA restore VCC / 2. Q2's VCE peaked at 1.29 to 1.39 V at 2.1 V and
+stayed above 1.3 V for up to 0.68 us at slow_cold, with Q2 off. The
+reservoir above fixes this edge as well. CX now falls only to 0.95 V at
+slow_cold, and Q2's largest VCE after the falling edge is 1.07 to 1.15 V
+at 2.1 V.
+
+Generated MOS devices dropped from the layout
+---------------------------------------------
+
+The first build of the whole core passed DRC only partly and LVS found no
+HV MOS device at all. The layout script had a procedure named port, which
+replaced Magic's own port command. Magic's MOS generator calls that command,
+so every generated device stopped with an argument error, Magic went on,
+and the GDS was written without them. The script's procedures now carry a
+core prefix, and make fails when Magic's log shows an error, a wrong
+argument count or an unknown command.
+
+Old cells picked up by Magic
+----------------------------
+
+A probe of the HBT column came out with three instances where one was
+placed, because Magic's load command read a .mag file left by an earlier
+run in the working folder. make runs Magic in build/layout and removes
+every .mag file there before each run.
+
+Match off centre on the extracted core
+--------------------------------------
+
+The first extraction of the drawn core put about 30 fF of wiring between
+B1 and E1, beside Cbe, and more capacitance on B1, E1 and CX than the
+estimated wire loads had. Ropt fell from 49.9 to 44.4 ohm at tt, outside
+the 45 to 55 ohm window. Cbe and then Lb were stepped on the extracted
+core:
+
+======== ====== ============= =================== =================
+Cbe side Lb     Ropt at tt    S11 at fast_cold    S11 at slow_hot
+======== ====== ============= =================== =================
+17 um    9 nH   44.4 ohm      -14.3 dB            -16.5 dB
+15 um    9 nH   49.0 ohm      -12.4 dB            -19.3 dB
+14 um    9 nH   51.4 ohm      -11.6 dB            -20.5 dB
+15 um    9.6 nH 49.0 ohm      -13.9 dB            -17.0 dB
+15 um    10 nH  49.0 ohm      -15.0 dB            -15.2 dB
+======== ====== ============= =================== =================
+
+Cbe is now 15 um (0.35 pF) and Lb 10 nH. The larger Lb adds about 0.05 dB
+of noise figure at tt through its loss.
+
+Diode probe lost on the extracted core
+--------------------------------------
+
+The dc and edges benches read QD's VCE as v(xdut.xcore.xcb.bd), a net
+inside the cascode_bias leaf. The extracted core is flat, and that net is
+named xcb_bd there, so the benches found no such vector. BD is now a port
+of cascode_bias and a net of lna_core itself, and the benches read
+v(xdut.xcore.bd), which is the same net on the schematic and on the
+extracted core.
+
+Reference loop less damped on the extracted core
+------------------------------------------------
+
+On the extracted core the supply current overshot its final value at
+turn-on by 7% at tt and 23% at fast_cold, where the schematic showed
+0.1% at most, and a 5% step of IREF overshot the reference node by 10% at
+fast_cold. The drawn RM (15 rppd segments) and its straps add about 31 fF
+from BREF to GND and 17 fF across RM, which the schematic did not have.
+The table gives runs of the schematic with those capacitances added by
+hand, then the extracted core.
+
+============== ======== =================== ===================
+CL             CF       turn-on, tt / fc    step, tt / fc
+============== ======== =================== ===================
+none           2.4 pF   0 / n.r. %          38 / 90 %
+0.10 pF (8 um) 2.4 pF   0.01 / n.r. %       0 / 16 %
+0.15 pF        2.4 pF   4.0 / n.r. %        n.r.
+0.22 pF        2.4 pF   11 / n.r. %         n.r.
+0.15 pF        4.1 pF   3.5 / 12 %          0 / 5.0 %
+0.10 pF        4.1 pF   0.0 / 0.0 %         0 / 14 %
+0.22 pF        4.1 pF   10 / 32 %           0 / 0 %
+============== ======== =================== ===================
+
+(fc is fast_cold, n.r. not run.) CL couples the fast rise of the IREF node
+into the reference's bases at turn-on, so a larger CL damps the small-signal
+loop but overshoots the turn-on. A larger CF lowers the loop's crossover
+and helps both. CL is now 8 um (0.1 pF), and CF2 (1.6 pF) is drawn beside
+the HBT array in parallel with CF, because the bias section has no room
+for a larger CF. On the extracted core the turn-on overshoot is 0.55% at
+most and the step overshoot 20% at fast_cold and none elsewhere. A CL of
+9 um gave 14% and 8.7% there, and a CF2 of 3.0 pF with CL at 8 um gave
+19% and 0.6%. The project's row reference_loop holds the step overshoot
+to 25%, about 45 degrees of phase margin for a second-order loop.

@@ -4,7 +4,7 @@
 * ngspice treats a node named GND as its global ground, even as a subcircuit
 * port, so every bench must tie GND to node 0 and no other ground can be used.
 
-.param lna_lb=9n
+.param lna_lb=10n
 .param lna_le=0.7n
 
 .subckt lna RFIN RFOUT EN IREF VCC GND

@@ -58,19 +58,23 @@ current equals the drop
 of Q1's across RF.} 760 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CL
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=8e-6
+l=8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l19 lab=IREF}
 C {lab_pin.sym} 1000 30 0 1 {name=l20 lab=BREF}
-T {0.15 pF, several times the
-base node's capacitance.
-It cancels the pole of RM
-at BREF. Without it the
-reference node overshot
-84% on a 5% step of IREF
-(fast_cold).} 960 50 0 0 0.15 0.15 {}
+T {0.1 pF (8 um). It cancels
+most of the pole of RM at
+BREF.
+Without it the reference
+node overshot 90% on a 5%
+step of IREF (fast_cold).
+The drawn RM and BREF add
+17 fF across RM and 31 fF
+to GND, and a larger CL
+overshoots the supply
+current at turn-on.} 960 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF
 w=0.5e-6
 l=9.57e-6
@@ -96,11 +100,27 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l23 lab=IREF}
 C {lab_pin.sym} 1400 30 0 1 {name=l24 lab=GND}
-T {2.4 pF, the dominant pole
-of the reference loop,
-five times the pin's
-0.5 pF. Turn-on stays
-near 0.2 us.} 1360 50 0 0 0.15 0.15 {}
+T {2.4 pF, with CF2 the
+dominant pole of the
+reference loop.} 1360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CF2
+model=cap_cmim
+w=33e-6
+l=33e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 1 {name=l47 lab=IREF}
+C {lab_pin.sym} 1600 30 0 1 {name=l48 lab=GND}
+T {1.6 pF. CF and CF2 give
+4.0 pF, eight times the
+pin's 0.5 pF. On the
+extracted core the step
+overshoot of the reference
+node is 20% at most
+(fast_cold) and the turn-on
+0.14 to 0.19 us. CF2 is
+drawn apart from CF, beside
+the HBT array.} 1560 50 0 0 0.15 0.15 {}
 T {Enable inverter and reference short} 0 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP
 l=0.4u
@@ -154,27 +174,3 @@ low. 4 um is at most
 760 ohm (slow_hot), which
 holds the node under
 80 mV with 100 uA.} 460 420 0 0 0.15 0.15 {}
-T {Estimated wire loads} 800 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l37 lab=IREF}
-C {lab_pin.sym} 800 430 0 1 {name=l38 lab=GND}
-T {Pin route and the
-reference row} 760 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 950 400 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 950 370 0 1 {name=l39 lab=BREF}
-C {lab_pin.sym} 950 430 0 1 {name=l40 lab=GND}
-T {Short base strap} 910 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 370 0 1 {name=l41 lab=B1}
-C {lab_pin.sym} 1100 430 0 1 {name=l42 lab=GND}
-T {RF to the Q1
-base bus} 1060 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 400 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1250 370 0 1 {name=l43 lab=ENB}
-C {lab_pin.sym} 1250 430 0 1 {name=l44 lab=GND}
-T {Run to the
-cascode bias} 1210 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 1 {name=l45 lab=EN}
-C {lab_pin.sym} 1400 430 0 1 {name=l46 lab=GND}
-T {Pin route} 1360 460 0 0 0.15 0.15 {}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=lQ1_14c lab=CX}
 C {lab_pin.sym} 1280 0 0 0 {name=lQ1_14b lab=B1}
 C {lab_pin.sym} 1320 30 0 1 {name=lQ1_14e lab=E1}
 C {lab_pin.sym} 1320 0 0 1 {name=lQ1_14s lab=GND}
-T {Q1: 14 units of Nx=10 (140 emitters) at 3.5 mA, a low current density so that Gopt is set by beta and not by rb; 4 reference units make N = 35} 0 70 0 0 0.3 0.3 {}
+T {Q1: 14 units of Nx=10 (140 emitters), 3.25 mA and VCE 0.97 V at tt, a low current density so that Gopt is set by beta and not by rb; 4 reference units make N = 35} 0 70 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -330 0 1 {name=lQ2_1c lab=C2}
 C {lab_pin.sym} -20 -300 0 0 {name=lQ2_1b lab=B2}
@@ -111,31 +111,15 @@ C {lab_pin.sym} 620 -330 0 1 {name=lQ2_7c lab=C2}
 C {lab_pin.sym} 580 -300 0 0 {name=lQ2_7b lab=B2}
 C {lab_pin.sym} 620 -270 0 1 {name=lQ2_7e lab=CX}
 C {lab_pin.sym} 620 -300 0 1 {name=lQ2_7s lab=GND}
-T {Q2: 7 units of Nx=10, half of Q1, to keep the capacitance at CX and C2 small} 0 -370 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbe model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+T {Q2: 7 units of Nx=10, half of Q1, to keep the capacitance at CX and C2 small; VCE 1.01 V at tt} 0 -370 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cbe model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=lCbea lab=B1}
 C {lab_pin.sym} 1600 30 0 1 {name=lCbeb lab=E1}
-T {Cbe: 0.44 pF moves Ropt of the input stage from 93 to 50 ohm; bottom plate on E1} 1620 -10 0 0 0.2 0.2 {}
+T {Cbe: 0.35 pF brings Ropt of the input stage to 49 ohm at tt on the extracted core, where 30 fF of B1 to E1 wiring adds to it; bottom plate on E1} 1620 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=Cdc model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -330 0 1 {name=lCdca lab=B1}
 C {lab_pin.sym} 1600 -270 0 1 {name=lCdcb lab=IN}
 T {Cdc: 4.9 pF, -j20 ohm at 1.6 GHz, small against Zopt; under the 5,625 um2 MIM limit} 1620 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CwB1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 1 {name=lCwB1a lab=B1}
-C {lab_pin.sym} 1900 30 0 1 {name=lCwB1b lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CwE1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=lCwE1a lab=E1}
-C {lab_pin.sym} 2000 30 0 1 {name=lCwE1b lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CwCX model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=lCwCXa lab=CX}
-C {lab_pin.sym} 2100 30 0 1 {name=lCwCXb lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=CwC2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=lCwC2a lab=C2}
-C {lab_pin.sym} 2200 30 0 1 {name=lCwC2b lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CwIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 1 {name=lCwINa lab=IN}
-C {lab_pin.sym} 2300 30 0 1 {name=lCwINb lab=GND}
-T {Estimated wire loads: the base comb on B1, the emitter row and the strap to Le on E1} 1900 60 0 0 0.2 0.2 {}
 C {iopin.sym} 1900 -500 0 0 {name=p1 lab=IN}
 C {iopin.sym} 1900 -470 0 0 {name=p2 lab=B1}
 C {iopin.sym} 1900 -440 0 0 {name=p3 lab=E1}

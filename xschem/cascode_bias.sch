@@ -11,8 +11,11 @@ C {ipin.sym} -400 -120 0 0 {name=p3 lab=EN}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VCC}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=GND}
+C {iopin.sym} -400 40 0 0 {name=p7 lab=BD}
 T {EN is not used inside. The
-header runs from ENB.} -400 40 0 0 0.15 0.15 {}
+header runs from ENB. BD is
+brought out for the headroom
+benches.} -400 80 0 0 0.15 0.15 {}
 T {Divider, header and bypass} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MH
 l=0.4u
@@ -146,21 +149,37 @@ MKU and in its own well
 adds 14 fF at CX, 0.1% of
 the node's admittance at
 1.6 GHz.} 260 450 0 0 0.15 0.15 {}
-T {Estimated wire loads} 800 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l27 lab=B2}
-C {lab_pin.sym} 800 430 0 1 {name=l28 lab=GND}
-T {Bus over the
-bypass array} 760 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 950 400 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 950 370 0 1 {name=l29 lab=CX}
-C {lab_pin.sym} 950 430 0 1 {name=l30 lab=GND}
-T {Keeper tap} 910 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 370 0 1 {name=l31 lab=TOP}
-C {lab_pin.sym} 1100 430 0 1 {name=l32 lab=GND}
-T {Header to R1} 1060 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1250 370 0 1 {name=l33 lab=BD}
-C {lab_pin.sym} 1250 430 0 1 {name=l34 lab=GND}
-T {R2 to QD} 1210 460 0 0 0.15 0.15 {}
+T {Cascode node reservoir} 0 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RH
+w=0.5e-6
+l=19.4e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 770 0 1 {name=l35 lab=CX}
+C {lab_pin.sym} 0 830 0 1 {name=l36 lab=HOLD}
+T {10 kohm, the same as R2,
+with no DC current. It
+hides CH at 1.6 GHz, where
+0.1 mS sits beside Q2's gm
+of about 0.12 S, and adds
+0.1% of the output noise
+at tt.} -40 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CH
+model=cap_cmim
+w=45e-6
+l=45e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 300 770 0 1 {name=l37 lab=HOLD}
+C {lab_pin.sym} 300 830 0 1 {name=l38 lab=GND}
+T {3.0 pF, 14 times Q2's
+base-emitter capacitance
+(0.22 pF), which carries CX
+with B2 on the EN edges.
+The largest VCE over both
+edges at 2.1 V is 1.16 to
+1.17 V, against 1.56 to
+1.65 V without it.} 260 850 0 0 0.15 0.15 {}

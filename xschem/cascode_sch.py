@@ -9,17 +9,8 @@ Q2_UNITS = 7
 PITCH = 100
 
 # passive sizes, in metres of cap_cmim side
-CBE_SIDE = "17e-6"
+CBE_SIDE = "15e-6"
 CDC_SIDE = "57e-6"
-
-# estimated wire loads, net and value
-WIRE_LOADS = [
-    ("B1", "20f"),
-    ("E1", "30f"),
-    ("CX", "15f"),
-    ("C2", "20f"),
-    ("IN", "10f"),
-]
 
 PORTS = ["IN", "B1", "E1", "CX", "B2", "C2", "GND"]
 
@@ -57,30 +48,24 @@ def schematic():
     # input device, a row of units sharing base, emitter and collector
     for unit in range(Q1_UNITS):
         lines += npn(f"Q1_{unit + 1}", unit * PITCH, 0, "CX", "B1", "E1")
-    lines.append(text("Q1: 14 units of Nx=10 (140 emitters) at 3.5 mA, a low current density "
-                      "so that Gopt is set by beta and not by rb; 4 reference units make N = 35", 0, 70, 0.3))
+    lines.append(text("Q1: 14 units of Nx=10 (140 emitters), 3.25 mA and VCE 0.97 V at tt, a low current "
+                      "density so that Gopt is set by beta and not by rb; 4 reference units make N = 35", 0, 70, 0.3))
 
     # cascode device
     for unit in range(Q2_UNITS):
         lines += npn(f"Q2_{unit + 1}", unit * PITCH, -300, "C2", "B2", "CX")
-    lines.append(text("Q2: 7 units of Nx=10, half of Q1, to keep the capacitance at CX and C2 small",
+    lines.append(text("Q2: 7 units of Nx=10, half of Q1, to keep the capacitance at CX and C2 small; VCE 1.01 V at tt",
                       0, -370, 0.3))
 
     # noise-match capacitor and DC block
     lines += two_pin("sg13g2_pr/cap_cmim.sym", "Cbe", 1600, 0, "B1", "E1",
                      f"model=cap_cmim w={CBE_SIDE} l={CBE_SIDE} m=1 spiceprefix=X")
-    lines.append(text("Cbe: 0.44 pF moves Ropt of the input stage from 93 to 50 ohm; bottom plate on E1", 1620, -10))
+    lines.append(text("Cbe: 0.35 pF brings Ropt of the input stage to 49 ohm at tt on the extracted core, "
+                      "where 30 fF of B1 to E1 wiring adds to it; bottom plate on E1", 1620, -10))
     lines += two_pin("sg13g2_pr/cap_cmim.sym", "Cdc", 1600, -300, "B1", "IN",
                      f"model=cap_cmim w={CDC_SIDE} l={CDC_SIDE} m=1 spiceprefix=X")
     lines.append(text("Cdc: 4.9 pF, -j20 ohm at 1.6 GHz, small against Zopt; under the 5,625 um2 MIM limit",
                       1620, -310))
-
-    # wire loads
-    for index, (net, value) in enumerate(WIRE_LOADS):
-        lines += two_pin("sg13g2_pr/cap_cpara.sym", f"Cw{net}", 1900 + 100 * index, 0, net, "GND",
-                         f"model=cparasitic C={value} spiceprefix=X")
-    lines.append(text("Estimated wire loads: the base comb on B1, the emitter row and the strap to Le on E1",
-                      1900, 60))
 
     # ports
     for index, net in enumerate(PORTS):

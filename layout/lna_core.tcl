@@ -1,0 +1,265 @@
+# LNA core layout
+
+# name the generated MOS cells the same way on every run
+random seed 1
+
+# read the device cells as they are
+# Magic runs in build/layout, where layout/devices.py has written cells/.
+gds readonly true
+gds rescale false
+foreach path [lsort [glob cells/*.gds]] {
+    gds read $path
+}
+source [file join [file dirname [info script]] bias.tcl]
+
+proc core_rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc core_place {cell x y {orientation ""}} {
+    box 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+    }
+}
+
+proc core_port {net layer x1 y1 x2 y2} {
+    core_rect $layer $x1 $y1 $x2 $y2
+    label $net FreeSans 0.5 0 0 0 c $layer
+}
+
+draw_bias
+load lna_core
+snap internal
+
+# Q1 and the reference, one column of units in one orientation
+# The four reference units sit in rows 5, 8, 9 and 12, symmetric about the
+# middle of the column, so that a linear gradient or the column's own heating
+# moves the reference as much as Q1.
+set pitch 7.5
+set rows 18
+set reference_rows {5 8 9 12}
+set top [expr {($rows - 1) * $pitch}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitch}]
+    if {$row in $reference_rows} {
+        core_place npn1 0 $y
+
+        # collector to the IREF bus, base to the BREF bus, under the B1 bus
+        core_rect metal1 -8.8 [expr {$y + 1.01}] -0.925 [expr {$y + 1.25}]
+        core_rect metal1 -8.8 [expr {$y + 0.88}] -7.5 [expr {$y + 1.38}]
+        core_rect via1 -8.7 [expr {$y + 0.93}] -7.6 [expr {$y + 1.33}]
+        core_rect metal2 -10.5 [expr {$y + 0.88}] -7.5 [expr {$y + 1.38}]
+        core_rect via2 -10.5 [expr {$y + 0.88}] -9.0 [expr {$y + 1.38}]
+        core_rect metal1 -11.9 [expr {$y - 1.26}] -0.975 [expr {$y - 1.02}]
+        core_rect metal1 -11.9 [expr {$y - 1.39}] -10.6 [expr {$y - 0.89}]
+        core_rect via1 -11.8 [expr {$y - 1.34}] -10.7 [expr {$y - 0.94}]
+        core_rect metal2 -13.5 [expr {$y - 1.39}] -10.6 [expr {$y - 0.89}]
+        core_rect via2 -13.5 [expr {$y - 1.39}] -12.0 [expr {$y - 0.89}]
+
+        # emitter down to a tie in the empty part of the row, and on to the ring
+        core_rect metal2 -0.925 [expr {$y - 0.785}] 6.5 [expr {$y + 0.77}]
+        core_rect via1 5.0 [expr {$y - 0.6}] 6.4 [expr {$y + 0.6}]
+        core_rect metal1 4.9 [expr {$y - 0.7}] 25.0 [expr {$y + 0.7}]
+        core_rect ptap 8.0 [expr {$y - 1.2}] 16.0 [expr {$y + 1.2}]
+        core_rect ptapc 8.2 [expr {$y - 0.5}] 15.8 [expr {$y + 0.5}]
+    } else {
+        core_place npn10 0 $y
+
+        # base to the B1 bus on the left
+        core_rect metal1 -6.1 [expr {$y - 1.26}] -0.975 [expr {$y - 1.02}]
+        core_rect metal1 -6.1 [expr {$y - 1.39}] -4.4 [expr {$y - 0.89}]
+        core_rect via1 -6.0 [expr {$y - 1.34}] -4.5 [expr {$y - 0.94}]
+
+        # collector to the CX bus on the right
+        core_rect metal1 17.575 [expr {$y + 1.02}] 23.5 [expr {$y + 1.46}]
+        core_rect via1 21.6 [expr {$y + 1.05}] 23.4 [expr {$y + 1.43}]
+
+        # emitter up to the E1 strap
+        core_rect via2 0.5 [expr {$y - 0.6}] 16.0 [expr {$y + 0.6}]
+    }
+}
+
+# buses of the column
+core_rect metal2 -6.0 -4.0 -4.5 [expr {$top + 4.0}]
+core_rect metal3 -10.5 -4.0 -9.0 [expr {$top + 4.0}]
+core_rect metal3 -13.5 -4.0 -12.0 [expr {$top + 4.0}]
+core_rect metal2 21.5 -4.0 23.5 [expr {$top + 4.0}]
+
+# E1 strap over the column, metal3 and metal4 in parallel
+core_rect metal3 0.3 -3.0 16.2 [expr {$top + 3.0}]
+core_rect via3 0.5 -2.8 16.0 [expr {$top + 2.8}]
+core_rect metal4 0.3 -3.0 16.2 [expr {$top + 3.0}]
+
+# Q2, seven units centred on the column
+set middle [expr {$top / 2.0}]
+set q2_x 30.0
+for {set unit 0} {$unit < 7} {incr unit} {
+    set y [expr {$middle + ($unit - 3) * $pitch}]
+    core_place npn10 $q2_x $y
+
+    # emitter straight onto the CX bus
+    core_rect metal2 23.5 [expr {$y - 0.785}] [expr {$q2_x - 0.925}] [expr {$y + 0.77}]
+
+    # collector to the C2 bus
+    core_rect metal1 [expr {$q2_x + 17.575}] [expr {$y + 1.02}] 54.0 [expr {$y + 1.46}]
+    core_rect via1 51.1 [expr {$y + 1.05}] 53.9 [expr {$y + 1.43}]
+
+    # base to the B2 bus, under the C2 bus
+    core_rect metal1 [expr {$q2_x + 17.625}] [expr {$y - 1.26}] 56.0 [expr {$y - 1.02}]
+    core_rect metal1 54.8 [expr {$y - 1.39}] 56.0 [expr {$y - 0.89}]
+    core_rect via1 54.9 [expr {$y - 1.34}] 55.9 [expr {$y - 0.94}]
+    core_rect metal2 54.8 [expr {$y - 1.39}] 58.0 [expr {$y - 0.89}]
+    core_rect via2 56.5 [expr {$y - 1.39}] 58.0 [expr {$y - 0.89}]
+}
+set q2_bottom [expr {$middle - 3 * $pitch - 4.0}]
+set q2_top [expr {$middle + 3 * $pitch + 4.0}]
+core_rect metal2 51.0 $q2_bottom 54.0 $q2_top
+core_rect metal3 56.5 -4.0 58.0 $q2_top
+
+# substrate ring around the HBTs, with a strip between Q1 and Q2
+set ring_bottom -8.0
+set ring_top [expr {$top + 8.0}]
+proc core_ring {x1 y1 x2 y2} {
+    core_rect ptap [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    core_rect ptapc $x1 $y1 $x2 $y2
+    core_rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+}
+core_ring -16.0 $ring_bottom 61.0 [expr {$ring_bottom + 1.0}]
+core_ring -16.0 [expr {$ring_top - 1.0}] 61.0 $ring_top
+core_ring -16.0 [expr {$ring_bottom + 2.2}] -15.0 [expr {$ring_top - 2.2}]
+core_ring 60.0 [expr {$ring_bottom + 2.2}] 61.0 [expr {$ring_top - 2.2}]
+core_ring 24.6 [expr {$ring_bottom + 2.2}] 25.6 [expr {$ring_top - 2.2}]
+
+# E1 out to the left at the middle of the column, on metal5
+core_rect via4 0.5 [expr {$middle - 5.8}] 16.0 [expr {$middle + 5.8}]
+core_rect metal5 -46.0 [expr {$middle - 6.0}] 16.2 [expr {$middle + 6.0}]
+
+# Cbe straight across B1 and E1 beside Q1, its bottom plate on the E1 strap
+load cmim_cbe
+select top cell
+set cbe_side [expr {[lindex [box values] 2] - 0.6}]
+load lna_core
+snap internal
+core_place cmim_cbe -38.0 [expr {$middle - $cbe_side / 2.0}]
+
+# Cdc above Cbe, its bottom plate the input
+core_place cmim57 -100.0 [expr {$middle + 12.0}]
+
+# B1 on topmetal1 from both top plates to the B1 bus
+core_rect metal6 -99.7 [expr {$middle + $cbe_side / 2.0 - 1.0}] -3.8 [expr {$middle + 13.0}]
+core_rect via5 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
+core_rect via4 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
+core_rect via3 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
+core_rect via2 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
+
+# CX reservoir beside Q2: RH from the CX bus, CH to the ring
+set rh_y [expr {$middle - 10.0}]
+core_place rppd_r2 64.0 $rh_y
+core_rect via2 21.6 [expr {$rh_y + 19.9}] 23.4 [expr {$rh_y + 20.9}]
+core_rect via3 21.6 [expr {$rh_y + 19.9}] 23.4 [expr {$rh_y + 20.9}]
+core_rect metal4 21.5 [expr {$rh_y + 19.8}] 65.1 [expr {$rh_y + 21.0}]
+core_rect metal1 63.9 [expr {$rh_y + 19.53}] 65.1 [expr {$rh_y + 21.0}]
+core_rect via1 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
+core_rect via2 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
+core_rect via3 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
+
+core_place cmim45 68.0 [expr {$middle - 22.5}]
+core_rect metal1 64.02 [expr {$rh_y - 4.0}] 64.48 [expr {$rh_y - 0.13}]
+core_rect metal1 63.4 [expr {$rh_y - 5.6}] 65.1 [expr {$rh_y - 3.9}]
+foreach via {via1 via2 via3 via4 via5} {
+    core_rect $via 63.5 [expr {$rh_y - 5.5}] 65.0 [expr {$rh_y - 4.0}]
+}
+core_rect metal6 63.1 [expr {$rh_y - 5.8}] 69.0 [expr {$rh_y - 3.7}]
+
+core_rect metal5 59.9 [expr {$middle + 18.0}] 68.0 [expr {$middle + 21.0}]
+foreach via {via4 via3 via2 via1} {
+    core_rect $via 60.0 [expr {$middle + 18.1}] 61.0 [expr {$middle + 20.9}]
+}
+
+# CF2 beside the array, its top plate on the IREF bus and its bottom plate on the ring
+core_place cmim_cf2 -70.0 0.0
+core_rect metal6 -40.0 10.0 -8.0 14.0
+core_rect metal5 -10.6 10.1 -8.9 13.9
+core_rect metal4 -10.6 10.1 -8.9 13.9
+core_rect via5 -10.5 10.5 -9.0 13.5
+core_rect via4 -10.5 10.5 -9.0 13.5
+core_rect via3 -10.5 10.5 -9.0 13.5
+core_rect metal5 -40.0 20.0 -14.9 24.0
+foreach via {via4 via3 via2 via1} {
+    core_rect $via -16.0 20.1 -15.0 23.9
+}
+
+# bias section below the array, its pins facing a channel under the ring
+set bias_x -100.0
+set bias_top -29.5
+select clear
+load lna_bias
+select top cell
+set bias_box [box values]
+load lna_core
+snap internal
+set bias_y [expr {$bias_top - [lindex $bias_box 3] / 1.0}]
+core_place lna_bias $bias_x $bias_y
+proc core_pin {net} {
+    global bias_x bias_y
+    foreach entry [bias_pins] {
+        lassign $entry name layer x1 y1 x2 y2
+        if {$name eq $net} {
+            return [list [expr {$bias_x + $x1}] [expr {$bias_y + $y1}] \
+                        [expr {$bias_x + $x2}] [expr {$bias_y + $y2}]]
+        }
+    }
+    error "lna_core: the bias section has no pin $net"
+}
+
+# channel straps: up from a bias pin on metal2, across on metal4, and down
+# the array's bus on its own layer
+proc core_strap {net track bus_layer bus_x1 bus_x2} {
+    lassign [core_pin $net] x1 y1 x2 y2
+    set bottom [expr {$track - 0.75}]
+    set top [expr {$track + 0.75}]
+    core_rect metal2 $x1 $y2 $x2 $top
+    core_rect via2 $x1 $bottom $x2 $top
+    core_rect via3 $x1 $bottom $x2 $top
+    core_rect metal4 $x1 $bottom $bus_x2 $top
+    core_rect $bus_layer $bus_x1 $bottom $bus_x2 -4.0
+    if {$bus_layer eq "metal2"} {
+        core_rect via2 $bus_x1 $bottom $bus_x2 $top
+    }
+    core_rect via3 $bus_x1 $bottom $bus_x2 $top
+}
+core_strap BREF -12.0 metal3 -13.5 -12.0
+core_strap IREF -15.0 metal3 -10.5 -9.0
+core_strap B1 -18.0 metal2 -6.0 -4.5
+core_strap CX -21.0 metal2 21.5 23.5
+core_strap B2 -24.0 metal3 56.5 58.0
+
+# bias ground to the ring's lower left corner
+lassign [core_pin GND] x1 y1 x2 y2
+core_rect metal2 $x1 $y2 $x2 -7.0
+foreach via {via2 via3} {
+    core_rect $via $x1 -8.0 $x2 -7.0
+}
+core_rect metal4 $x1 -8.0 -14.0 -7.0
+foreach via {via3 via2 via1} {
+    core_rect $via -16.0 -8.0 -14.0 -7.0
+}
+
+# ports, labelled on metal in this cell
+core_port IN metal5 -100.6 100.0 -98.6 110.0
+core_port E1 metal5 -46.0 [expr {$middle - 6.0}] -44.0 [expr {$middle + 6.0}]
+core_port C2 metal2 51.0 [expr {$middle - 2.0}] 54.0 [expr {$middle + 2.0}]
+core_port GND metal1 20.0 [expr {$ring_bottom - 0.1}] 40.0 [expr {$ring_bottom + 1.1}]
+foreach net {EN IREF VCC} {
+    lassign [core_pin $net] x1 y1 x2 y2
+    core_port $net metal2 $x1 [expr {$y2 - 1.0}] $x2 $y2
+}
+
+select top cell
+puts "lna_core: [box values]"
+gds write lna_core.gds
+quit -noprompt

@@ -2,6 +2,8 @@
 
 This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load, and it reaches the noise match and the power match at the same source impedance. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
 
+The core (lna_core) is drawn in Magic from a Tcl script, and every figure below comes from its extracted netlist. The coils and the output match stay outside the drawn core.
+
 ```
  VCC ──(bond wire)──┬──────────────────────────────────────┐
                     │ output_match               damped decoupling
@@ -10,59 +12,79 @@ This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz. It is a cascode
                     C2 ──── Cout ──── RFOUT (50 ohm)
    ┌──────────────── lna_core (drawn unit) ────────────────────┐
    │ cascode       Q2 (7 x Nx=10) ── B2 ◄── cascode_bias        │ PMOS header, R1, R2, diode QD,
-   │               CX ◄── keeper (off state)                    │ 12 pF bypass, CX keeper
+   │               CX ◄── keeper and RH + CH (edge reservoir)   │ 12 pF bypass
    │               Q1 (14 x Nx=10) ║ Cbe                        │
-   │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias_mirror ◄── IREF        │ 4 reference units, Rmatch, CF,
-   │                              EN ── inverter ── ENB         │ EN inverter, IREF pull-down
+   │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias_mirror ◄── IREF        │ 4 reference units, Rmatch, CL,
+   │                              EN ── inverter ── ENB         │ CF + CF2, EN inverter, IREF pull-down
    └──────────────────────────── E1 ───────────────────────────┘
  RFIN ── pad ── Lb (coil) ── IN                 E1 ── Le (coil) ── GND
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` on this tree, on the schematic netlists with estimated wire loads (the core is not drawn yet, so nothing is extracted). The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C). VCE is read at 2.1 V at each corner, with EN high and with EN low.
+Every figure in this section comes from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` on this tree, with lna_core extracted by Magic from build/layout/lna_core.gds (capacitance only, as the kit's extraction gives it) and output_match simulated from its schematic. signoff's tables call these rows "met on the schematic" because output_match is not drawn, while the run folders' cells.spice shows the core "extracted by Magic". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C). VCE is read at 2.1 V at each corner, with EN high and with EN low.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 12 | 17.24 | 18.11 | 15.75 | 18.39 | schematic, sparam |
-| S11 at 1.6 GHz (dB) | at most -10 | -21.29 | -21.51 | -21.00 | -11.48 | schematic, sparam |
-| lowest K, 0.1 to 10 GHz | above 1 | 25.9 | 22.6 | 29.9 | 22.6 | schematic, sparam |
-| largest delta, 0.1 to 10 GHz | below 1 | 0.977 | 0.976 | 0.970 | 0.981 | schematic, sparam |
-| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.01 | 0.79 | 1.37 | 0.72 | schematic, noise |
-| noise figure, stretch (dB) | at most 1.8 at tt | 1.01 | | | | schematic, noise |
-| IIP3 (dBm) | at least -16 | -8.72 | -8.52 | -8.52 | -8.54 | schematic, iip3 |
-| supply power (mW) | at most 10 at tt | 6.86 | | | | schematic, dc |
-| largest HBT VCE at 2.1 V (V) | at most 1.3 | 1.051 | 1.088 | 1.076 | 1.069 | schematic, dc |
-| largest HBT VCE with EN low at 2.1 V (V) | at most 1.3 | 1.050 | 1.050 | 1.050 | 1.050 | schematic, dc |
-| largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.051 | 1.087 | 1.076 | 1.069 | schematic, core_dc |
-| transient gain after the EN edge (dB) | at least 12 | 17.18 | 18.05 | 15.68 | 18.33 | schematic, function |
-| turn-on, EN edge to 5% (us) | at most 5 | 0.159 | 0.195 | 0.161 | 0.155 | schematic, function |
+| S21 at 1.6 GHz (dB) | at least 12 | 17.37 | 18.24 | 15.75 | 18.65 | extracted, sparam |
+| S11 at 1.6 GHz (dB) | at most -10 | -32.85 | -21.28 | -15.20 | -15.00 | extracted, sparam |
+| lowest K, 0.1 to 10 GHz | above 1 | 19.7 | 16.6 | 19.1 | 19.6 | extracted, sparam |
+| largest delta, 0.1 to 10 GHz | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, sparam |
+| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.09 | 0.86 | 1.48 | 0.77 | extracted, noise |
+| noise figure, stretch (dB) | at most 1.8 at tt | 1.09 | | | | extracted, noise |
+| IIP3 (dBm) | at least -16 | -9.08 | -8.98 | -8.77 | -9.10 | extracted, iip3 |
+| supply power (mW) | at most 10 at tt | 6.89 | | | | extracted, dc |
+| largest HBT VCE at 2.1 V (V) | at most 1.3 | 1.051 | 1.088 | 1.076 | 1.069 | extracted, dc |
+| largest HBT VCE with EN low at 2.1 V (V) | at most 1.3 | 1.050 | 1.050 | 1.050 | 1.050 | extracted, dc |
+| largest HBT VCE over the EN edges at 2.1 V (V) | at most 1.3 | 1.168 | 1.171 | 1.167 | 1.165 | extracted, edges |
+| largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.051 | 1.088 | 1.076 | 1.069 | extracted, core_dc |
+| transient gain after the EN edge (dB) | at least 12 | 17.30 | 18.18 | 15.67 | 18.59 | extracted, function |
+| turn-on, EN edge to 5% (us) | at most 5 | 0.147 | 0.186 | 0.151 | 0.136 | extracted, function |
+| reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 20.2 | extracted, reference_step |
+| farthest N+ point from a substrate tie (um) | at most 20 | 2.10 | | | | layout, layout_rules |
+| spaces below the wide-metal rules | 0 | 0 | | | | layout, layout_rules |
 | model S21 error (dB) | at most 0.5 | not built | | | | |
 
-The mismatch rows ran 30 fixed-seed samples at tt. S21 stayed between 17.03 and 17.43 dB, the noise figure between 1.000 and 1.018 dB, and the supply power between 6.57 and 7.12 mW (limit 10 mW).
+The rows of the reference loop, the EN edges, the disabled state and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted core. S21 stayed between 17.10 and 17.82 dB, the noise figure between 1.067 and 1.101 dB, and the supply power between 6.47 and 7.19 mW (limit 10 mW). Q1's collector current over the same samples was 3.21 mA on average, with a sigma of 0.10 mA and a largest value of 3.40 mA.
 
-The benches print more figures than the rows judge. These figures are from the same run, on the schematic.
+The benches print more figures than the rows judge. These come from the same run, on the extracted core.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
-| Ropt of the input stage (ohm) | 49.9 | 47.8 | 43.0 | 58.9 | noise |
-| Xopt of the input stage (ohm) | 78.8 | 71.7 | 73.6 | 81.4 | noise |
+| Ropt of the input stage (ohm) | 49.0 | 47.7 | 43.0 | 56.7 | noise |
+| Xopt of the input stage (ohm) | 78.4 | 71.7 | 73.6 | 80.9 | noise |
 | NFmin of the input stage (dB) | 0.49 | 0.37 | 0.74 | 0.31 | noise |
+| S22 at 1.6 GHz (dB) | -19.5 | -16.7 | -16.5 | -15.5 | sparam |
+| frequency of the lowest K (GHz) | 10 | 10 | 10 | 0.62 | sparam |
+| frequency of the largest delta (GHz) | 0.1 | 0.1 | 0.1 | 0.1 | sparam |
 | supply current with EN low (uA) | 0.065 | 0.028 | 0.042 | 0.112 | function |
-| overshoot of the supply current at turn-on (%) | 0.011 | 0.014 | 0.000 | 0.060 | function |
-| S22 at 1.6 GHz (dB) | -19.9 | | | | sparam |
+| overshoot of the supply current at turn-on (%) | 0.09 | 0.01 | 0.00 | 0.55 | function |
 
-Ropt is held within 10% of 50 ohm at typical, where it is 49.9 ohm. The input stage is the core with Le and the output match, driven at IN, and its noise parameters come from a fit of six .noise runs at different source impedances. Q1's collector current over the 30 mismatch samples was 3.22 mA on average, with a sigma of 0.08 mA and a largest value of 3.37 mA. The IIP3 bench was run once at slow_cold on the first cut, because the cold corners were expected to be the most at risk for linearity, and it gave -8.52 dBm, 7.5 dB above the limit.
+Ropt is held within 10% of 50 ohm at typical, where it is 49.0 ohm. The input stage is the core with Le and the output match, driven at IN, and its noise parameters come from a fit of six .noise runs at different source impedances. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted core. Every binding row is met there, and doc/crossings.rst, which that target writes, holds the figures.
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. Two faults are planted by signoff in copies of the project: the divider header driven from EN instead of ENB, in schematic and layout alike, which S21 catches (-54.5 to -58.6 dB), and a reference unit drawn with its emitter open, which LVS catches.
+
+## Layout
+
+![lna_core layout](doc/lna_core_layout.png)
+
+layout/lna_core.tcl draws the core in Magic. Every device cell comes from the kit's KLayout PCells (layout/devices.py, one PCell at a time) and is read into Magic with `gds readonly true`, except the HV MOS devices, which come from Magic's own generator. layout/bias.tcl draws the bias section as a cell of its own, and every strap is painted at explicit coordinates. The core passes the kit's DRC with zero errors and matches its schematic in LVS. Its area is 68,936 um2 and its extracted wiring is 750 fF.
+
+Q1's 14 units and the four reference units stand in one column of 18 rows in one orientation. The reference units sit in rows 5, 8, 9 and 12, symmetric about the middle of the column, so a linear gradient or the column's own heating moves the reference as much as Q1. No dummies are drawn. The reference units are interior rows, and Q1's two end rows hold 2 of its 14 units, so an edge effect on them moves the mirror ratio by a seventh of that effect. The bases are joined on a metal2 bus on the left, the collectors on the CX bus on the right, and the emitters on a metal3 and metal4 strap over the column, which leaves the column at its middle on metal5 to the E1 pin, so the path to Le is short, wide and symmetric. Cbe sits beside Q1 with its bottom plate on that strap and its top plate on B1. Q2's seven units stand beside the CX bus, centred on the column, with RH and CH on CX to their right. A substrate ring surrounds the HBTs, with a strip between Q1 and Q2 and a tie in each reference row.
+
+layout/rules.py measures two of the kit's rules again on the built GDS, with KLayout's Python module. The farthest N+ point outside a well lies 2.10 um from a substrate tie (LU.b allows 20 um), and no space beside a wide line is below the wide-metal rules. The smallest spaces beside wide lines are 0.80 um on Metal1, 0.60 um on Metal2, 0.80 um on Metal3 and 1.80 um on Metal5 beside lines wider than 10 um. There is no TopMetal2 in the core.
 
 ## Bias, enable and standby
 
-The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitor on that node is the reference loop's dominant pole. A 0.15 pF capacitor across Rmatch cancels the pole at the reference's base, which would otherwise make the loop ring. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.2 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at Q2's current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in three pieces.
+The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF and CF2, 4.0 pF) are the reference loop's dominant pole. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 20% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at Q2's current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in three pieces.
 
 EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin, which turns off the reference and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and Q2 share the supply and neither sees more than 1.05 V at 2.1 V. The standby current is leakage and the keeper's tens of nA, under 0.12 uA at every corner.
 
-Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc and function benches and held at VCC in the small-signal and two-tone benches. The supply power counts the reference current at VCC.
+B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. Q2's base-emitter capacitance would carry CX up with B2 and overstress Q1. A reservoir of 10 kohm (RH) in series with 3.0 pF (CH) from CX to GND takes that charge, and it carries no DC current. The largest VCE of any HBT over a rising and a falling EN edge is 1.17 V at 2.1 V.
+
+Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. The supply power counts the reference current at VCC.
 
 ## Ports
 
@@ -75,18 +97,23 @@ Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cp
 | VCC | supply | 1.9 to 2.1 V |
 | GND | ground | substrate and the emitter return |
 
+lna_core's pins (IN, E1, C2, EN, IREF, VCC and GND) are labelled on metal in its top cell.
+
 ## Running it
 
-The project needs the EDA tools of this machine image on PATH (ngspice 45, xschem, and `signoff`, the project's sign-off tool) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
+The project needs the EDA tools of this machine image on PATH (ngspice 45, xschem, Magic, KLayout with its Python module at `$PYTHON_EXE`, and `signoff`, the project's sign-off tool) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
-On a fresh machine, each of these commands sets up what it needs (the netlists and a Python environment in `build/`) and runs:
+On a fresh machine, each of these commands sets up what it needs (the netlists, the layout and a Python environment in `build/`) and runs:
 
 ```
+make            # the netlists and build/layout/lna_core.gds
 make bench-tt   # the amplifier's benches at typical, one run each
-make test       # the measurement tests, then signoff run on every configuration
+make test       # the measurement and layout-rule tests, then signoff run on every configuration
+make crossings  # the crossing runs outside CI, which rewrite doc/crossings.rst
+make layout-plot  # the layout picture above, from the built GDS
 ```
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. The GDS is built, never committed.
 
 ## Layout of the tree
 
@@ -95,7 +122,10 @@ CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pend
 | `xschem/` | the four leaf cells (cascode, bias_mirror, cascode_bias, output_match); `cascode_sch.py` writes `cascode.sch` |
 | `netlist/` | the hand-written levels above: `lna_core.spice` and `lna.spice` |
 | `models/coil.spice` | the lumped coil with Q = 15 at 1.6 GHz |
+| `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`) and its bias section (`bias.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
 | `benches/` | the ngspice decks |
 | `lna_meas/` | the benches' measurement scripts (S-parameter figures, noise-parameter fit, two-tone IIP3, enable transient) |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `crossings/` | the crossings configuration, run outside CI, and the script that writes doc/crossings.rst |
+| `tests/` | the tests of the measurement code and the rule script, their cases, and the planted faults (`tests/faults/`) |
+| `doc/` | the design review table, the design failures, the crossings and the layout picture |
