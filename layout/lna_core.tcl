@@ -12,20 +12,19 @@ foreach path [lsort [glob cells/*.gds]] {
 }
 source [file join [file dirname [info script]] bias.tcl]
 
+# paint one rectangle in um
 proc core_rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-proc core_place {cell x y {orientation ""}} {
+# place a cell with its GDS origin at x y
+proc core_place {cell x y} {
     box 0 0 0 0
-    if {$orientation eq ""} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    }
+    getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
+# paint and label a port in this cell
 proc core_port {net layer x1 y1 x2 y2} {
     core_rect $layer $x1 $y1 $x2 $y2
     label $net FreeSans 0.5 0 0 0 c $layer
@@ -202,8 +201,10 @@ select top cell
 set bias_box [box values]
 load lna_core
 snap internal
-set bias_y [expr {$bias_top - [lindex $bias_box 3] / 1.0}]
+set bias_y [expr {$bias_top - [lindex $bias_box 3]}]
 core_place lna_bias $bias_x $bias_y
+
+# return a pin of the bias section in this cell's coordinates
 proc core_pin {net} {
     global bias_x bias_y
     foreach entry [bias_pins] {

@@ -170,20 +170,30 @@ def test_lub_cannot_run(tmp_path, capsys, boxes):
 
 # wide-metal spacing
 
+# layer, rule, the violating and the passing gap, wide and narrow widths, run, pitch of the groups
+WIDE_PAIRS = [
+    (METAL2, "metal2_wide", 0.23, 0.25, 0.5, 0.2, 2.0, 20),
+    (TOPMETAL2, "topmetal2_wide", 4.9, 5.1, 6.0, 2.0, 60.0, 100),
+]
+
+
+@pytest.mark.parametrize("layer, rule, bad, good, wide, narrow, run_um, pitch", WIDE_PAIRS)
 @pytest.mark.parametrize("violating_first", [True, False])
 @pytest.mark.parametrize("wide_left", [True, False])
-def test_metal2_wide_space(tmp_path, capsys, violating_first, wide_left):
-    gaps = [0.23, 0.25] if violating_first else [0.25, 0.23]
+def test_wide_space(tmp_path, capsys, layer, rule, bad, good, wide, narrow, run_um, pitch,
+                    violating_first, wide_left):
+    gaps = [bad, good] if violating_first else [good, bad]
     boxes = []
     for index, gap in enumerate(gaps):
-        group = pair(METAL2, 20 * index, 0, 0.5, 0.2, gap, 2.0)
-        boxes += group if wide_left else mirrored(group, 20 * index)
+        group = pair(layer, pitch * index, 0, wide, narrow, gap, run_um)
+        boxes += group if wide_left else mirrored(group, pitch * index)
     figures, _ = run(tmp_path, boxes, capsys=capsys)
-    assert figures["metal2_wide_lines"] == 2
-    assert figures["metal2_wide_violations"] == 1
-    assert figures["metal2_wide_space_min_um"] == pytest.approx(0.23, abs=1e-4)
-    assert figures["metal2_wide10_lines"] == 0
+    assert figures[f"{rule}_lines"] == 2
+    assert figures[f"{rule}_violations"] == 1
+    assert figures[f"{rule}_space_min_um"] == pytest.approx(bad, abs=1e-4)
     assert figures["wide_space_violations"] == 1
+    if layer == METAL2:
+        assert figures["metal2_wide10_lines"] == 0
 
 
 def test_two_wide_lines_count_once(tmp_path, capsys):
@@ -239,21 +249,6 @@ def test_metal3_ten_micron_rule(tmp_path, capsys, violating_first):
     assert figures["metal3_wide10_space_min_um"] == pytest.approx(0.55, abs=1e-4)
     assert figures["metal3_wide_violations"] == 0
     assert figures["metal3_wide_space_min_um"] == pytest.approx(0.55, abs=1e-4)
-    assert figures["wide_space_violations"] == 1
-
-
-@pytest.mark.parametrize("violating_first", [True, False])
-@pytest.mark.parametrize("wide_left", [True, False])
-def test_topmetal2_wide_space(tmp_path, capsys, violating_first, wide_left):
-    gaps = [4.9, 5.1] if violating_first else [5.1, 4.9]
-    boxes = []
-    for index, gap in enumerate(gaps):
-        group = pair(TOPMETAL2, 100 * index, 0, 6.0, 2.0, gap, 60.0)
-        boxes += group if wide_left else mirrored(group, 100 * index)
-    figures, _ = run(tmp_path, boxes, capsys=capsys)
-    assert figures["topmetal2_wide_lines"] == 2
-    assert figures["topmetal2_wide_violations"] == 1
-    assert figures["topmetal2_wide_space_min_um"] == pytest.approx(4.9, abs=1e-4)
     assert figures["wide_space_violations"] == 1
 
 
