@@ -26,12 +26,8 @@ DEVICES = [
     ("rppd_rf", "rppd", {"w": "0.5u", "l": "9.57u", "b": 0}),
     ("rppd_r1", "rppd", {"w": "0.5u", "l": "4.1u", "b": 0}),
     ("rppd_r2", "rppd", {"w": "0.5u", "l": "19.4u", "b": 0}),
+    # RM is drawn as 15 of these in series, which LVS merges
     ("rppd_rm", "rppd", {"w": "0.5u", "l": "22.95u", "b": 0}),
-    ("nhv_mn", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
-    ("nhv_md", "nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}),
-    ("phv_mp", "pmosHV", {"w": "2u", "l": "0.4u", "ng": 1}),
-    ("phv_mh", "pmosHV", {"w": "20u", "l": "0.4u", "ng": 2}),
-    ("phv_mk", "pmosHV", {"w": "0.3u", "l": "10u", "ng": 1}),
 ]
 
 
@@ -40,7 +36,7 @@ def write_cell(name, pcell, parameters, folder):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(name)
-    device = layout.create_cell(pcell, "SG13_dev", {key: value for key, value in parameters.items()})
+    device = layout.create_cell(pcell, "SG13_dev", parameters)
     if device is None:
         raise SystemExit(f"PCell {pcell} did not build for {name}")
     top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
