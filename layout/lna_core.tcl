@@ -24,6 +24,13 @@ proc core_place {cell x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
+# paint a stack of vias on one rectangle, in the order given
+proc core_vias {vias x1 y1 x2 y2} {
+    foreach via $vias {
+        core_rect $via $x1 $y1 $x2 $y2
+    }
+}
+
 # paint and label a port in this cell
 proc core_port {net layer x1 y1 x2 y2} {
     core_rect $layer $x1 $y1 $x2 $y2
@@ -150,47 +157,33 @@ core_place cmim57 -100.0 [expr {$middle + 12.0}]
 
 # B1 on topmetal1 from both top plates to the B1 bus
 core_rect metal6 -99.7 [expr {$middle + $cbe_side / 2.0 - 1.0}] -3.8 [expr {$middle + 13.0}]
-core_rect via5 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
-core_rect via4 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
-core_rect via3 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
-core_rect via2 -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
+core_vias {via5 via4 via3 via2} -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
 
 # CX reservoir beside Q2: RH from the CX bus, CH to the ring
 set rh_y [expr {$middle - 10.0}]
 core_place rppd_r2 64.0 $rh_y
-core_rect via2 21.6 [expr {$rh_y + 19.9}] 23.4 [expr {$rh_y + 20.9}]
-core_rect via3 21.6 [expr {$rh_y + 19.9}] 23.4 [expr {$rh_y + 20.9}]
+core_vias {via2 via3} 21.6 [expr {$rh_y + 19.9}] 23.4 [expr {$rh_y + 20.9}]
 core_rect metal4 21.5 [expr {$rh_y + 19.8}] 65.1 [expr {$rh_y + 21.0}]
 core_rect metal1 63.9 [expr {$rh_y + 19.53}] 65.1 [expr {$rh_y + 21.0}]
-core_rect via1 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
-core_rect via2 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
-core_rect via3 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
+core_vias {via1 via2 via3} 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
 
 core_place cmim45 68.0 [expr {$middle - 22.5}]
 core_rect metal1 64.02 [expr {$rh_y - 4.0}] 64.48 [expr {$rh_y - 0.13}]
 core_rect metal1 63.4 [expr {$rh_y - 5.6}] 65.1 [expr {$rh_y - 3.9}]
-foreach via {via1 via2 via3 via4 via5} {
-    core_rect $via 63.5 [expr {$rh_y - 5.5}] 65.0 [expr {$rh_y - 4.0}]
-}
+core_vias {via1 via2 via3 via4 via5} 63.5 [expr {$rh_y - 5.5}] 65.0 [expr {$rh_y - 4.0}]
 core_rect metal6 63.1 [expr {$rh_y - 5.8}] 69.0 [expr {$rh_y - 3.7}]
 
 core_rect metal5 59.9 [expr {$middle + 18.0}] 68.0 [expr {$middle + 21.0}]
-foreach via {via4 via3 via2 via1} {
-    core_rect $via 60.0 [expr {$middle + 18.1}] 61.0 [expr {$middle + 20.9}]
-}
+core_vias {via4 via3 via2 via1} 60.0 [expr {$middle + 18.1}] 61.0 [expr {$middle + 20.9}]
 
 # CF2 beside the array, its top plate on the IREF bus and its bottom plate on the ring
 core_place cmim_cf2 -70.0 0.0
 core_rect metal6 -40.0 10.0 -8.0 14.0
 core_rect metal5 -10.6 10.1 -8.9 13.9
 core_rect metal4 -10.6 10.1 -8.9 13.9
-core_rect via5 -10.5 10.5 -9.0 13.5
-core_rect via4 -10.5 10.5 -9.0 13.5
-core_rect via3 -10.5 10.5 -9.0 13.5
+core_vias {via5 via4 via3} -10.5 10.5 -9.0 13.5
 core_rect metal5 -40.0 20.0 -14.9 24.0
-foreach via {via4 via3 via2 via1} {
-    core_rect $via -16.0 20.1 -15.0 23.9
-}
+core_vias {via4 via3 via2 via1} -16.0 20.1 -15.0 23.9
 
 # bias section below the array, its pins facing a channel under the ring
 set bias_x -100.0
@@ -224,8 +217,7 @@ proc core_strap {net track bus_layer bus_x1 bus_x2} {
     set bottom [expr {$track - 0.75}]
     set top [expr {$track + 0.75}]
     core_rect metal2 $x1 $y2 $x2 $top
-    core_rect via2 $x1 $bottom $x2 $top
-    core_rect via3 $x1 $bottom $x2 $top
+    core_vias {via2 via3} $x1 $bottom $x2 $top
     core_rect metal4 $x1 $bottom $bus_x2 $top
     core_rect $bus_layer $bus_x1 $bottom $bus_x2 -4.0
     if {$bus_layer eq "metal2"} {
@@ -242,13 +234,9 @@ core_strap B2 -24.0 metal3 56.5 58.0
 # bias ground to the ring's lower left corner
 lassign [core_pin GND] x1 y1 x2 y2
 core_rect metal2 $x1 $y2 $x2 -7.0
-foreach via {via2 via3} {
-    core_rect $via $x1 -8.0 $x2 -7.0
-}
+core_vias {via2 via3} $x1 -8.0 $x2 -7.0
 core_rect metal4 $x1 -8.0 -14.0 -7.0
-foreach via {via3 via2 via1} {
-    core_rect $via -16.0 -8.0 -14.0 -7.0
-}
+core_vias {via3 via2 via1} -16.0 -8.0 -14.0 -7.0
 
 # ports, labelled on metal in this cell
 core_port IN metal5 -100.6 100.0 -98.6 110.0
