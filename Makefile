@@ -17,6 +17,9 @@ CONFIGS := signoff/lna.toml signoff/lna_core.toml
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_with_fast_passives fast_with_slow_passives
 CROSSING_BENCHES := sparam noise dc core_dc edges reference_step
 CROSSING_RUNS := build/crossings
+TOUCHSTONE := build/touchstone
+CORNERS := tt slow_cold slow_hot fast_cold
+SWEEP_RUNS := build/sweeps
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's own Python, which loads the kit's PCells
@@ -25,7 +28,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # a recipe that fails leaves no half-made target behind
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout layout-plot venv test test-meas signoff bench-tt crossings clean
+.PHONY: all netlists layout layout-plot venv test test-meas signoff bench-tt crossings sweeps touchstone plots clean
 
 all: netlists layout
 
@@ -119,6 +122,36 @@ crossings: netlists layout venv
 	  signoff sim -j 1 crossings/lna.toml $$0 --corner $$1 --out $(CROSSING_RUNS)/$$0_$$1 \
 	    > $(CROSSING_RUNS)/logs/$$0_$$1.log 2>&1 || echo "bench $$0 at $$1 failed"'
 	python3 crossings/crossings.py $(CROSSING_RUNS) crossings/lna.toml doc/crossings.rst
+
+# S-parameters of the extracted core at every corner, two runs at a time, and a Touchstone file of each
+# A run whose rows fail still leaves its sweep, so the bench's status is only printed,
+# and lna_meas.touchstone fails on a sweep that is missing or garbled.
+touchstone: netlists layout venv
+	@rm -rf $(TOUCHSTONE)
+	@mkdir -p $(TOUCHSTONE)/logs
+	@for corner in $(CORNERS); do echo $$corner; done | xargs -P 2 -L 1 sh -c 'echo "sparam at $$0"; \
+	  signoff sim -j 1 signoff/lna.toml sparam --corner $$0 --samples 0 --out $(TOUCHSTONE)/runs/$$0 \
+	    > $(TOUCHSTONE)/logs/$$0.log 2>&1 || echo "sparam at $$0 exited with $$?, see $(TOUCHSTONE)/logs/$$0.log"'
+	@status=0; \
+	for corner in $(CORNERS); do \
+	  python3 -m lna_meas.touchstone $(TOUCHSTONE)/runs/$$corner/spec/sparam/$$corner \
+	    $(TOUCHSTONE)/lna_$$corner.s2p --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
+# records too long for CI, written as tables beside their generators in sweeps/
+# Each generator runs even when another fails, and the target then fails.
+sweeps: netlists layout venv
+	@mkdir -p $(SWEEP_RUNS)
+	@status=0; \
+	python3 sweeps/model_sweep.py --runs $(SWEEP_RUNS) || status=1; \
+	python3 sweeps/large_signal.py || status=1; \
+	python3 sweeps/noise_contributors.py || status=1; \
+	exit $$status
+
+# the datasheet's plots, from the Touchstone files and the sweeps' tables
+plots: touchstone venv
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

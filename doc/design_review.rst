@@ -78,10 +78,14 @@ of results.
      - medium
      - The planned circuit fault (Cbe left out) moves Zin far off 50 ohm but
        leaves NF almost unchanged, so a fault aimed at nf catches nothing.
-     - The fault is aimed at the s11 row. It still moves the model's S11 and
-       noise parameters.
-     - not built yet; the fault comes with the behavioural model, because it
-       must move a figure of the model too (signoff/pending)
+     - The fault is aimed at the s11 row and at the model's own row
+       model_s11, in two entries. Without Cbe, S11 at fast_cold moves from
+       -15.0 to -8.4 dB on the transistors and from -13.7 to -8.3 dB in the
+       model, and at tt from -32.9 to -13.0 dB and from -26.8 to -12.9 dB.
+       The model's Ropt at tt moves from 51.4 to 75.7 ohm and its S21 rises
+       by 1.3 dB, while its noise figure moves by 0.02 dB (1.07 to 1.06 dB).
+     - the faults cbe_missing_s11 (spec:s11) and cbe_missing_model_s11
+       (spec:model_s11) of signoff/lna.toml
    * - 8
      - low
      - A bypass of 10 pF needs more cap_cmim than one capacitor may have
@@ -159,32 +163,43 @@ of results.
      - The supply current rises with input power, from 3.3 mA with no signal
        to 4.9 mA with two -20 dBm tones at tt, because Q1's base-emitter
        junction rectifies into the resistive feed. No row sees it.
-     - Not built yet. The datasheet gives supply current, gain and IM3
-       against input power, and the input 1 dB compression point.
-     - not built yet (signoff/pending, datasheet)
+     - The datasheet gives supply current, gain and IM3 against input power
+       from -40 to 0 dBm per tone, and the input 1 dB compression point
+       (-10.7 dBm at tt, -8.9 dBm at fast_cold). The supply current reaches
+       4.9 mA with two -20 dBm tones and 7.0 mA with two 0 dBm tones at tt,
+       and 13.7 mA at fast_cold.
+     - make sweeps (sweeps/large_signal_tt.txt and
+       sweeps/large_signal_fast_cold.txt), recorded in the datasheet
    * - E
      - medium
      - The resonant load swings C2 above VCC, so under a strong input Q2's
        instantaneous VCE is far above the DC headroom row, and no figure
        says what input the part survives.
-     - Not built yet. A sweep records the peak VCE of Q1 and Q2 up to 0 dBm,
-       and the datasheet states the largest input power at which no HBT's
-       peak VCE passes 1.6 V.
-     - not built yet (signoff/pending, datasheet)
+     - A sweep records the peak VCE of Q1 and Q2 up to 0 dBm. Q2's peak
+       passes 1.6 V at two tones of -20.8 dBm per tone at tt and -24.6 dBm
+       at fast_cold (one tone, -14.2 and -18.5 dBm), and reaches 2.97 and
+       3.94 V at 0 dBm, while Q1 stays below 1.6 V. The datasheet rates the
+       input power to -24.6 dBm per tone. The circuit is unchanged, so the
+       rating is below the compression point.
+     - make sweeps, recorded in the datasheet
    * - F
      - low
      - Rfeed is the second noise source at tt (about 12% of the output noise
        power) after the loss of Lb (about 48%), and nothing says so.
-     - Not built yet. The datasheet lists the noise contributors at tt.
-     - not built yet (signoff/pending, datasheet)
+     - The datasheet lists the noise contributors at tt, grouped by device.
+       On the extracted core the loss of Lb gives 49% of the output noise
+       power, Q1 23%, Rfeed 13%, Q2 5% and RL 5%, and no device gives a
+       negative share.
+     - make sweeps (sweeps/noise_contributors_tt.txt, from the noise bench
+       at tt), recorded in the datasheet
    * - G
      - low
      - delta peaks at 0.1 GHz (0.97 to 0.98), where both ports reflect
        through their DC blocks, which reads like a thin stability margin.
      - The sparam bench prints the frequency of the lowest K and of the
-       largest delta (k_min_ghz, delta_max_ghz), and the README gives them.
-       The datasheet is not built yet.
-     - sparam at every corner; the datasheet is not built yet
+       largest delta (k_min_ghz, delta_max_ghz), and the datasheet gives them
+       beside the figures.
+     - sparam at every corner, recorded in the datasheet
    * - H
      - low
      - The cascode schematic's note gave Q1 3.5 mA while it ran at 3.2 mA.

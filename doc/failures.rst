@@ -224,3 +224,32 @@ most and the step overshoot 20% at fast_cold and none elsewhere. A CL of
 9 um gave 14% and 8.7% there, and a CF2 of 3.0 pF with CL at 8 um gave
 19% and 0.6%. The project's row reference_loop holds the step overshoot
 to 25%, about 45 degrees of phase margin for a second-order loop.
+
+First fit of the model's core
+-----------------------------
+
+The first fit of the core's three-port (IN, C2 and E1) used a hybrid-pi
+with gm, r_pi, C_pi, C_mu and rb for each HBT, B2 tied to AC ground, and
+each Y entry weighted by its own size. Its error was 27% rms, and it drove
+C_pi of Q2 and rb of Q1 to zero and the CX capacitance to 6 pF. Two parts
+of the core were missing from the model. The emitter resistance re of each
+device, which with gm fixed at Ic / VT from the operating point is the
+only way to lower the transconductance that the terminals see, and the
+12 pF bypass on B2, whose 8 ohm at 1.6 GHz (33 ohm at 0.4 GHz) sits in
+series with Q2's base. The weighting let the reverse transfer terms, a
+hundredth the size of the others, pull the fit. With re in both devices,
+the bypass valued from the netlist, a coupling capacitance from C2 to CX,
+and every entry weighted against the self-admittances of its two ports,
+the error is 0.6 to 1.0% rms at every corner, and the model's S21 lies
+within 0.06 dB of the transistors'.
+
+Block deck refused a recovered operating point
+----------------------------------------------
+
+The model's block deck failed on every ngspice log that held "singular
+matrix". With Cbe left out (the planted fault) at slow_hot, ngspice warned
+of a singular matrix at two nodes of the drawn Rmatch string and recovered
+by dynamic gmin stepping, so the model failed where the circuit had a
+proper operating point. The deck now fails on an error, an interrupted or
+stalled run, or an operating point that falls back to a transient one, and
+a recovered warning passes.

@@ -46,6 +46,17 @@ def parser(tool, description):
     return result
 
 
+def tone_window_options(parser):
+    """Add the load and the whole windows that a tone record is read over."""
+    parser.add_argument("--rload", type=positive, default=50.0, help="load resistance, ohm")
+    parser.add_argument(
+        "--window", type=positive, default=25e-9, help="common period of the tones, s"
+    )
+    parser.add_argument(
+        "--periods", type=count, default=2, help="whole windows at the end of the record"
+    )
+
+
 def data_folder(arguments):
     if arguments.dir is not None:
         return arguments.dir

@@ -48,13 +48,7 @@ def build_parser():
     parser.add_argument(
         "--pin-dbm", type=cli.finite, default=-30.0, help="available power of each tone, dBm"
     )
-    parser.add_argument("--rload", type=cli.positive, default=50.0, help="load resistance, ohm")
-    parser.add_argument(
-        "--window", type=cli.positive, default=25e-9, help="common period of the tones, s"
-    )
-    parser.add_argument(
-        "--periods", type=cli.count, default=2, help="whole windows at the end of the record"
-    )
+    cli.tone_window_options(parser)
     return parser
 
 

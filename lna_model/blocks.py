@@ -1,0 +1,236 @@
+"""Block simulations that the model is fitted from"""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lna_meas import MeasurementError, wrdata
+from lna_model import ModelError, netlist
+
+DECK = "blocks.sp"
+LOG = "blocks.log"
+OPERATING_POINT = "blocks_op.txt"
+PROBES = "blocks_probes.txt"
+SPARAMETERS = "blocks_sp.dat"
+F0 = 1.6e9
+
+# sweep of the core's three-port, with F0 on the grid
+SWEEP_START = 0.2e9
+SWEEP_STOP = 4.2e9
+SWEEP_POINTS = 41
+
+# port numbers: the core at IN, C2 and E1, the whole amplifier at RFIN and RFOUT
+CORE_PORTS = (1, 2, 3)
+AMPLIFIER_PORTS = (4, 5)
+
+OPERATING_NAMES = ("ie1", "ic2", "v_b1", "v_cx", "v_b2", "v_c2")
+
+TEMPLATE = """\
+* LNA model block simulations
+.include {header}
+.include {netlist}
+.include {root}/netlist/lna.spice
+
+* core biased as in the amplifier, supply through the bond wire
+Vsup vsup 0 {{vdd}}
+Lbond vsup vbond 1n
+Rbond vbond vcc 0.1
+Ven en_drive 0 {{vdd}}
+Ren en_drive en 1k
+Iref 0 iref 100u
+Rref iref 0 1meg
+Cref iref 0 0.5p
+Xcore in e1 c2 en iref vcc 0 lna_core
+
+* DC feeds with current sensors, and DC blocks to the ports
+Vemitter e1 e1_feed 0
+Lemitter e1_feed 0 1m
+Vcollector vcc c2_feed 0
+Lcollector c2_feed c2 1m
+V1 in 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+Cblock2 p2 c2 1
+V3 p3 0 dc 0 ac 0 portnum 3 z0 50
+Cblock3 p3 e1 1
+
+* whole amplifier as in the S-parameter bench
+Vsup_a vsup_a 0 {{vdd}}
+Lbond_a vsup_a vbond_a 1n
+Rbond_a vbond_a vcc_a 0.1
+Ven_a en_drive_a 0 {{vdd}}
+Ren_a en_drive_a en_a 1k
+Iref_a 0 iref_a 100u
+Rref_a iref_a 0 1meg
+Cref_a iref_a 0 0.5p
+V4 rfin 0 dc 0 ac 0 portnum 4 z0 50
+Xpad rfin 0 cparasitic c=150f
+Xamplifier rfin rfout en_a iref_a vcc_a 0 lna
+V5 rfout 0 dc 0 ac 0 portnum 5 z0 50
+
+* kit passives of the model, one copy each
+{probes}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let ie1 = i(Vemitter)
+let ic2 = i(Vcollector)
+let v_b1 = v(xcore.b1)
+let v_cx = v(xcore.cx)
+let v_b2 = v(xcore.b2)
+let v_c2 = v(c2)
+echo "ie1 $&ie1" > {operating}
+echo "ic2 $&ic2" >> {operating}
+echo "v_b1 $&v_b1" >> {operating}
+echo "v_cx $&v_cx" >> {operating}
+echo "v_b2 $&v_b2" >> {operating}
+echo "v_c2 $&v_c2" >> {operating}
+echo "probe value" > {probe_file}
+{resistances}
+sp lin {points} {start} {stop}
+wrdata {sparameters} {columns}
+ac lin 1 {f0} {f0}
+{capacitances}
+.endc
+.end
+"""
+
+
+@dataclass
+class Probe:
+    """One kit device copied into the deck, valued at this corner."""
+
+    label: str
+    device: netlist.Instance
+
+    @property
+    def kind(self):
+        if self.device.model == "rppd":
+            return "resistance"
+        if self.device.model == "cap_cmim":
+            return "capacitance"
+        raise ModelError(f"{self.device.name}: no probe for model {self.device.model}")
+
+    def lines(self):
+        parameters = " ".join(f"{key}={text}" for key, text in self.device.parameters.items())
+        node = f"probe_{self.label}"
+        if self.kind == "resistance":
+            return f"Vprobe_{self.label} {node} 0 dc 0.1\nXprobe_{self.label} {node} 0 0 rppd {parameters}"
+        return f"Vprobe_{self.label} {node} 0 dc 0 ac 1\nXprobe_{self.label} {node} 0 cap_cmim {parameters}"
+
+    def measure(self, probe_file):
+        if self.kind == "resistance":
+            expression = f"-0.1/i(Vprobe_{self.label})"
+        else:
+            expression = f"imag(i(Vprobe_{self.label}))/(-2*pi*{F0:g})"
+        return f"let value = {expression}\necho \"{self.label} $&value\" >> {probe_file}"
+
+
+@dataclass
+class Results:
+    frequency: np.ndarray
+    core: np.ndarray
+    amplifier: np.ndarray
+    operating: dict
+    values: dict
+
+
+def write_deck(folder, header, netlist_path, root, probes):
+    columns = " ".join(f"S_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
+    text = TEMPLATE.format(
+        header=header,
+        netlist=netlist_path,
+        root=root,
+        probes="\n".join(probe.lines() for probe in probes),
+        operating=OPERATING_POINT,
+        probe_file=PROBES,
+        resistances="\n".join(probe.measure(PROBES) for probe in probes if probe.kind == "resistance"),
+        capacitances="\n".join(probe.measure(PROBES) for probe in probes if probe.kind == "capacitance"),
+        points=SWEEP_POINTS,
+        start=f"{SWEEP_START:g}",
+        stop=f"{SWEEP_STOP:g}",
+        sparameters=SPARAMETERS,
+        columns=columns,
+        f0=f"{F0:g}",
+    )
+    path = Path(folder) / DECK
+    path.write_text(text)
+    return path
+
+
+def simulate(folder):
+    """Run the deck in folder and fail on any ngspice error."""
+    folder = Path(folder)
+    for name in (OPERATING_POINT, PROBES, SPARAMETERS):
+        (folder / name).unlink(missing_ok=True)
+    with open(folder / LOG, "w") as log:
+        status = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / LOG).read_text()
+    if status != 0:
+        raise ModelError(f"ngspice exited {status} on the block deck, see {folder / LOG}")
+    # a singular matrix that gmin stepping recovers is only a warning, but an
+    # operating point that falls back to a transient one is no DC solution
+    for marker in ("error", "simulation interrupted", "timestep too small", "transient op started"):
+        if marker in text.lower():
+            raise ModelError(f"ngspice reported '{marker}' on the block deck, see {folder / LOG}")
+
+
+def read_pairs(path, names):
+    """Read 'name value' lines and check that exactly the names are there."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name}: no such file in {path.parent}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if fields == ["probe", "value"]:
+            continue
+        if len(fields) != 2:
+            raise ModelError(f"{path.name}: line {number} is not 'name value'")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelError(f"{path.name}: line {number} has no number") from None
+        if not np.isfinite(values[fields[0]]):
+            raise ModelError(f"{path.name}: {fields[0]} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path.name}: no value of {', '.join(missing)}")
+    return values
+
+
+def read_results(folder, probes):
+    folder = Path(folder)
+    operating = read_pairs(folder / OPERATING_POINT, OPERATING_NAMES)
+    values = read_pairs(folder / PROBES, [probe.label for probe in probes])
+    for label, number in values.items():
+        if number <= 0.0:
+            raise ModelError(f"{PROBES}: {label} is {number:g}, not positive")
+
+    # gather the five-port S-parameters
+    try:
+        table = wrdata.read(folder / SPARAMETERS)
+        table.expect_scale("frequency")
+        s = np.stack(
+            [np.stack([table.complex(f"S_{i}_{j}") for j in range(1, 6)], axis=-1) for i in range(1, 6)],
+            axis=-2,
+        )
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    frequency = table.scale
+    if len(frequency) != SWEEP_POINTS:
+        raise ModelError(f"{SPARAMETERS}: {len(frequency)} frequencies, expected {SWEEP_POINTS}")
+    core = s[:, [p - 1 for p in CORE_PORTS]][:, :, [p - 1 for p in CORE_PORTS]]
+    amplifier = s[:, [p - 1 for p in AMPLIFIER_PORTS]][:, :, [p - 1 for p in AMPLIFIER_PORTS]]
+    return Results(frequency, core, amplifier, operating, values)
+
+
+def run(folder, header, netlist_path, root, probes):
+    write_deck(folder, header, netlist_path, root, probes)
+    simulate(folder)
+    return read_results(folder, probes)

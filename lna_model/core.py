@@ -1,0 +1,147 @@
+"""The core's small-signal network and its fit to the block simulations"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+import skrf
+from scipy.optimize import least_squares
+
+from lna_model import ModelError, kelvin, thermal_voltage
+from lna_model.devices import HybridPi
+from lna_model.nodal import Z0, Circuit
+
+FIT_START = 0.4e9
+FIT_STOP = 4.2e9
+
+# fitted elements and their first guesses
+GUESS = {
+    "q1_c_pi": 1.0e-12,
+    "q1_c_mu": 0.1e-12,
+    "q1_rb": 5.0,
+    "q1_re": 1.0,
+    "q2_c_pi": 0.5e-12,
+    "q2_c_mu": 0.05e-12,
+    "q2_rb": 10.0,
+    "q2_re": 1.0,
+    "c_cx": 0.1e-12,
+    "c_c2": 0.1e-12,
+    "c_c2_cx": 0.01e-12,
+    "c_b1": 0.05e-12,
+    "c_e1": 0.05e-12,
+}
+
+
+@dataclass
+class CorePassives:
+    """Kit passives of the core valued at the corner."""
+
+    c_dc: float
+    c_be: float
+    r_feed: float
+    c_b2: float
+
+
+@dataclass
+class OperatingPoint:
+    ic1: float
+    ic2: float
+    beta: float
+    temperature_c: float
+
+    @classmethod
+    def from_currents(cls, ie1, ic2, temperature_c):
+        """Split the emitter current of Q1 and the collector current of Q2.
+
+        Q1 and Q2 carry one current, so with one beta for both
+        ie1 = ic2 (1 + 1/beta)^2.
+        """
+        if ie1 <= 0.0 or ic2 <= 0.0:
+            raise ModelError(f"core is not biased (Ie1 {ie1:g} A, Ic2 {ic2:g} A)")
+        ratio = math.sqrt(ie1 / ic2)
+        if ratio <= 1.0:
+            raise ModelError(f"Ie1 {ie1:g} A is not above Ic2 {ic2:g} A, so beta is undefined")
+        beta = 1.0 / (ratio - 1.0)
+        return cls(ic1=ic2 * (1.0 + 1.0 / beta), ic2=ic2, beta=beta, temperature_c=temperature_c)
+
+
+@dataclass
+class Core:
+    """The cascode with its DC block, Cbe and the bias feed of B1."""
+
+    q1: HybridPi
+    q2: HybridPi
+    passives: CorePassives
+    c_cx: float
+    c_c2: float
+    c_c2_cx: float
+    c_b1: float
+    c_e1: float
+
+    def stamp(self, circuit, input_node="in", c2="c2", e1="e1"):
+        circuit.capacitor(input_node, "b1", self.passives.c_dc)
+        if self.passives.c_be > 0.0:
+            circuit.capacitor("b1", e1, self.passives.c_be)
+        circuit.resistor("b1", "0", self.passives.r_feed)
+        circuit.capacitor("b1", "0", self.c_b1)
+        circuit.capacitor(e1, "0", self.c_e1)
+        self.q1.stamp(circuit, "q1", "b1", "cx", e1)
+        circuit.capacitor("b2", "0", self.passives.c_b2)
+        self.q2.stamp(circuit, "q2", "b2", c2, "cx")
+        circuit.capacitor("cx", "0", self.c_cx)
+        circuit.capacitor(c2, "0", self.c_c2)
+        circuit.capacitor(c2, "cx", self.c_c2_cx)
+
+    def three_port(self, frequency, temperature):
+        circuit = Circuit(frequency, temperature)
+        self.stamp(circuit)
+        return circuit.ports("in", "c2", "e1")
+
+
+def build(values, operating, passives):
+    vt = thermal_voltage(operating.temperature_c)
+    devices = {}
+    for name, current in (("q1", operating.ic1), ("q2", operating.ic2)):
+        gm = current / vt
+        devices[name] = HybridPi(
+            gm=gm,
+            r_pi=operating.beta / gm,
+            c_pi=values[f"{name}_c_pi"],
+            c_mu=values[f"{name}_c_mu"],
+            rb=values[f"{name}_rb"],
+            re=values[f"{name}_re"],
+            ic=current,
+        )
+    return Core(
+        devices["q1"], devices["q2"], passives,
+        values["c_cx"], values["c_c2"], values["c_c2_cx"], values["c_b1"], values["c_e1"],
+    )
+
+
+def fit(frequency, s_core, operating, passives):
+    """Fit the core's elements to its simulated three-port."""
+    chosen = (frequency >= FIT_START * 0.999) & (frequency <= FIT_STOP * 1.001)
+    if chosen.sum() < 8:
+        raise ModelError("fewer than 8 frequencies of the core's three-port in the fitting band")
+    frequency = frequency[chosen]
+    target = skrf.Network(frequency=frequency, f_unit="Hz", s=s_core[chosen], z0=Z0).y
+
+    # weigh each entry against the self-admittances of its two ports
+    own = np.sqrt(np.mean(np.abs(np.diagonal(target, axis1=1, axis2=2)) ** 2, axis=0))
+    scale = np.sqrt(np.outer(own, own))
+    temperature = kelvin(operating.temperature_c)
+    names = list(GUESS)
+
+    def residual(logs):
+        values = dict(zip(names, np.exp(logs)))
+        y, _ = build(values, operating, passives).three_port(frequency, temperature)
+        error = (y - target) / scale
+        return np.concatenate([error.real.ravel(), error.imag.ravel()])
+
+    start = np.log([GUESS[name] for name in names])
+    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise ModelError(f"fit of the core did not converge: {result.message}")
+    values = dict(zip(names, np.exp(result.x)))
+    rms = float(np.sqrt(np.mean(result.fun**2)))
+    return build(values, operating, passives), rms

@@ -1,0 +1,42 @@
+* LNA single-tone sweep at 1.6 GHz
+.include $ROOT/netlist/lna.spice
+
+* open-circuit peak of the tone for pin_dbm available from 50 ohm
+.param tone_dbm={pin_dbm}
+.param tone_peak={sqrt(0.4*pow(10, tone_dbm/10))}
+
+* supply through the bond wire
+Vsup vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vcc 0.1
+
+* enable held high through its driver resistance
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* reference current source with its output impedance
+Iref 0 iref 100u
+Rref iref 0 1meg
+Cref iref 0 0.5p
+
+* one tone from 50 ohm through the bond pad
+Vtone tone 0 dc 0 sin(0 {tone_peak} 1.60e9)
+Rsrc tone rfin 50
+Xpad rfin 0 cparasitic c=150f
+Xdut rfin rfout en iref vcc 0 lna
+Rload rfout 0 50
+
+.save v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option method=gear
+
+* The rectified base current moves the bias of Q1 for about 300 ns at 0 dBm,
+* so the run keeps the last four 25 ns windows of 500 ns.
+tran 10p 500n 400n 10p
+wrdata onetone.dat v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1)
+.endc
+.end

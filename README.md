@@ -43,9 +43,10 @@ Every figure in this section comes from `signoff run signoff/lna.toml` and `sign
 | reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 20.2 | extracted, reference_step |
 | farthest N+ point from a substrate tie (um) | at most 20 | 2.10 | | | | layout, layout_rules |
 | spaces below the wide-metal rules | 0 | 0 | | | | layout, layout_rules |
-| model S21 error (dB) | at most 0.5 | not built | | | | |
+| model S21 error (dB) | at most 0.5 | 0.004 | 0.057 | 0.052 | 0.029 | model against extracted, model |
+| model S11 at 1.6 GHz (dB) | at most -10 | -26.84 | -18.68 | -15.43 | -13.74 | model, model |
 
-The rows of the reference loop, the EN edges, the disabled state and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted core. S21 stayed between 17.10 and 17.82 dB, the noise figure between 1.067 and 1.101 dB, and the supply power between 6.47 and 7.19 mW (limit 10 mW). Q1's collector current over the same samples was 3.21 mA on average, with a sigma of 0.10 mA and a largest value of 3.40 mA.
+The rows of the reference loop, the EN edges, the disabled state, the model's S11 and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted core. S21 stayed between 17.10 and 17.82 dB, the noise figure between 1.067 and 1.101 dB, and the supply power between 6.47 and 7.19 mW (limit 10 mW). Q1's collector current over the same samples was 3.21 mA on average, with a sigma of 0.10 mA and a largest value of 3.40 mA.
 
 The benches print more figures than the rows judge. These come from the same run, on the extracted core.
 
@@ -64,7 +65,15 @@ Ropt is held within 10% of 50 ohm at typical, where it is 49.0 ohm. The input st
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted core. Every binding row is met there, and doc/crossings.rst, which that target writes, holds the figures.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. Two faults are planted by signoff in copies of the project: the divider header driven from EN instead of ENB, in schematic and layout alike, which S21 catches (-54.5 to -58.6 dB), and a reference unit drawn with its emitter open, which LVS catches.
+`signoff/pending`, which CI prints, is empty: every row is met, and `signoff run` and `signoff run --release` end in SIGNOFF PASS on both configurations. Three faults are planted by signoff in copies of the project, in four entries. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21 (-54.5 to -58.6 dB). Cbe left out of the cascode, in schematic and layout alike, is caught by S11 on the transistors (-8.43 dB at fast_cold) and by the model's S11 (-8.29 dB at fast_cold). A reference unit drawn with its emitter open is caught by LVS.
+
+## Behavioural model
+
+The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and the pad is its capacitance. scikit-rf cascades the pad with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
+
+The model bench (`python3 -m lna_model.bench`, the command bench `model` of signoff/lna.toml) runs the block simulations and the whole amplifier's S-parameters in one ngspice deck on the netlist that signoff gives it, which holds the extracted core, fits the model and prints its figures beside the transistors' S21. The model's S21 lies within 0.06 dB of the transistors' at every corner, and its fit error is 0.6 to 0.9% rms. It also estimates IIP3 from the cubic term of Q1's exponential, -10.6 dBm at tt against -9.08 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characteristics over the corners, its large-signal behaviour and its noise contributors, with the source and run of each figure.
 
 ## Layout
 
@@ -110,6 +119,9 @@ make            # the netlists and build/layout/lna_core.gds
 make bench-tt   # the amplifier's benches at typical, one run each
 make test       # the measurement and layout-rule tests, then signoff run on every configuration
 make crossings  # the crossing runs outside CI, which rewrite doc/crossings.rst
+make sweeps     # the records too long for CI, which rewrite the tables in sweeps/
+make touchstone # build/touchstone/lna_CORNER.s2p from the extracted core at every corner
+make plots      # the datasheet's plots in doc/, from the Touchstone files and the sweeps' tables
 make layout-plot  # the layout picture above, from the built GDS
 ```
 
@@ -124,8 +136,10 @@ CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pend
 | `models/coil.spice` | the lumped coil with Q = 15 at 1.6 GHz |
 | `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`) and its bias section (`bias.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
 | `benches/` | the ngspice decks |
-| `lna_meas/` | the benches' measurement scripts (S-parameter figures, noise-parameter fit, two-tone IIP3, enable transient) |
+| `lna_meas/` | the benches' measurement scripts (S-parameter figures, noise-parameter fit, two-tone IIP3, enable transient, large-signal sweeps, Touchstone files) |
+| `lna_model/` | the behavioural model and its command bench |
+| `sweeps/` | the configuration, decks and generators of the records too long for CI, with the tables that they write |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the crossings configuration, run outside CI, and the script that writes doc/crossings.rst |
 | `tests/` | the tests of the measurement code and the rule script, their cases, and the planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the design failures, the crossings and the layout picture |
+| `doc/` | the datasheet with its plots and their generator (`plots.py`), the design review table, the design failures, the crossings and the layout picture |
