@@ -19,19 +19,19 @@ rest of the output match are outside it. They are lumped models with a Q of
 
 ::
 
-    VCC ─(bond wire)─┬──────────────┬─────────────────────────────┐
-                     LL (Q 15)      RL           Rd + Cdec (decoupling)
-                     │              │
-                     C2 ────────────┴── Cout ── RFOUT
-            ┌─── lna_core ───────────────────────────────────────┐
-            │  Q2 (7 x Nx=10) ── B2 ◄── cascode bias (divider,    │
-            │  │                        diode, header, 12 pF)     │
-            │  CX ◄── keeper, RH + CH                             │
-            │  Q1 (14 x Nx=10), Cbe from B1 to E1                 │
-   IN ── Cdc ── B1 ◄── Rfeed ◄── bias mirror (N = 35) ◄── IREF    │
-            │                     EN ── inverter ── ENB           │
-            └──────────────────── E1 ─────────────────────────────┘
-   RFIN ── pad ── Lb ── IN                   E1 ── Le ── GND
+    VCC ──(bond wire)──┬────────────┬─────────────┐
+                       LL (Q 15)    RL            Rd + Cdec to GND
+                       │            │
+                       C2 ──────────┴── Cout ── RFOUT
+    ┌──────────────── lna_core ─────────────────────────────────┐
+    │  Q2 (7 x Nx=10), collector on C2, base on B2               │
+    │      B2 ◄── cascode bias (divider, diode, header, 12 pF)   │
+    │  CX ◄── keeper, RH + CH                                    │
+    │  Q1 (14 x Nx=10), collector on CX, Cbe from B1 to E1       │
+    │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias mirror (N = 35) ◄── IREF
+    │                     EN ── inverter ── ENB                  │
+    └──────────────────────────── E1 ───────────────────────────┘
+    RFIN ── pad ── Lb ── IN                 E1 ── Le ── GND
 
 Ports
 -----
@@ -79,17 +79,17 @@ Operating conditions and ratings
      - 1.9
      - 2.1
      - V
-     - every figure below holds over this range; nothing was run above 2.1 V
-   * - Ambient temperature
+     - the figures below are for 1.9 to 2.1 V; nothing was run above 2.1 V
+   * - Temperature
      - -40
      - 85
      - C
      -
    * - Reference current IREF
-     -
+     - 100
      - 100
      - uA
-     - from a source of 1 Mohm and 0.5 pF; there is no trim
+     - nominal, from a source of 1 Mohm and 0.5 pF; there is no trim
    * - EN
      - 0
      - VCC
@@ -257,8 +257,8 @@ Stability
 ---------
 
 K stays above 16 and delta below 1 from 0.1 to 10 GHz at every corner, from
-the ngspice S-parameters. The lowest K and the largest delta fall at the
-edges of that range:
+the ngspice S-parameters. The lowest K falls at 10 GHz, except at
+fast_cold (0.62 GHz), and the largest delta at 0.1 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -291,8 +291,8 @@ edges of that range:
      - 0.1
 
 delta approaches 1 only at 0.1 GHz, where both ports reflect through their
-DC blocks and the loss alone keeps it below 1. It is not a thin margin
-near the band.
+DC blocks and the loss alone keeps it below 1. In the band it is small: the
+model gives 0.016 to 0.042 at 1.6 GHz.
 
 Large-signal behaviour
 ----------------------
