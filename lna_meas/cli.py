@@ -84,14 +84,18 @@ def run(tool, arguments_parser, measure, argv=None):
     try:
         with np.errstate(divide="raise", over="raise", invalid="raise"):
             lines = format_figures(measure(data_folder(arguments), arguments))
-    except MeasurementError as error:
-        message = " ".join(str(error).split())
-        print(f"{tool}: error: {message}", file=sys.stderr)
-        return 1
     except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"{tool}: internal error: {type(error).__name__}: {message}", file=sys.stderr)
-        return 2
+        return failure(tool, error)
 
     print("\n".join(lines))
     return 0
+
+
+def failure(tool, error):
+    """Print one error line and return the exit status: 1 for bad data, 2 for a fault of the tool."""
+    message = " ".join(str(error).split())
+    if isinstance(error, MeasurementError):
+        print(f"{tool}: error: {message}", file=sys.stderr)
+        return 1
+    print(f"{tool}: internal error: {type(error).__name__}: {message}", file=sys.stderr)
+    return 2

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from lna_meas import MeasurementError
+from lna_meas import MeasurementError, cli
 from lna_meas.sparam import SWEEP_FILE, read_sparameters
 
 CELLS_FILE = "cells.spice"
@@ -98,14 +98,8 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
         network = write(arguments.folder, arguments.output, arguments.corner)
-    except MeasurementError as error:
-        message = " ".join(str(error).split())
-        print(f"touchstone: error: {message}", file=sys.stderr)
-        return 1
     except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"touchstone: internal error: {type(error).__name__}: {message}", file=sys.stderr)
-        return 2
+        return cli.failure("touchstone", error)
 
     span = network.frequency
     print(

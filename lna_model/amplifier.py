@@ -44,20 +44,23 @@ class Amplifier:
         return Coil(inductance, self.q, self.q_frequency)
 
     # parts
-    def input_network(self, frequency):
-        circuit = Circuit(frequency, self.temperature)
+    def stamp_input(self, circuit):
         circuit.capacitor("rfin", "0", self.pad)
         self.coil(self.lb).stamp(circuit, "rfin", "in")
-        return noisy_two_port(circuit, "rfin", "in", "pad and Lb")
 
-    def stage_circuit(self, frequency):
-        circuit = Circuit(frequency, self.temperature)
+    def stamp_stage(self, circuit):
         self.core.stamp(circuit)
         self.coil(self.le).stamp(circuit, "e1", "0")
-        return circuit
+
+    def input_network(self, frequency):
+        circuit = Circuit(frequency, self.temperature)
+        self.stamp_input(circuit)
+        return noisy_two_port(circuit, "rfin", "in", "pad and Lb")
 
     def stage(self, frequency):
-        return noisy_two_port(self.stage_circuit(frequency), "in", "c2", "core with Le")
+        circuit = Circuit(frequency, self.temperature)
+        self.stamp_stage(circuit)
+        return noisy_two_port(circuit, "in", "c2", "core with Le")
 
     def stamp_output_match(self, circuit):
         for element in self.output_match:
@@ -98,10 +101,8 @@ class Amplifier:
         """
         circuit = Circuit(frequency, self.temperature)
         circuit.resistor("rfin", "0", Z0, noisy=False)
-        circuit.capacitor("rfin", "0", self.pad)
-        self.coil(self.lb).stamp(circuit, "rfin", "in")
-        self.core.stamp(circuit)
-        self.coil(self.le).stamp(circuit, "e1", "0")
+        self.stamp_input(circuit)
+        self.stamp_stage(circuit)
         self.stamp_output_match(circuit)
         circuit.resistor("rfout", "0", Z0, noisy=False)
 

@@ -1,6 +1,5 @@
 """Block simulations that the model is fitted from"""
 
-import os
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,7 +25,27 @@ SWEEP_POINTS = 41
 CORE_PORTS = (1, 2, 3)
 AMPLIFIER_PORTS = (4, 5)
 
-OPERATING_NAMES = ("ie1", "ic2", "v_b1", "v_cx", "v_b2", "v_c2")
+# operating point of the core, by name
+OPERATING = {
+    "ie1": "i(Vemitter)",
+    "ic2": "i(Vcollector)",
+    "v_b1": "v(xcore.b1)",
+    "v_cx": "v(xcore.cx)",
+    "v_b2": "v(xcore.b2)",
+    "v_c2": "v(c2)",
+}
+OPERATING_NAMES = tuple(OPERATING)
+
+# supply, enable and reference as in the benches, for one circuit
+BIAS = """\
+Vsup{suffix} vsup{suffix} 0 {{vdd}}
+Lbond{suffix} vsup{suffix} vbond{suffix} 1n
+Rbond{suffix} vbond{suffix} vcc{suffix} 0.1
+Ven{suffix} en_drive{suffix} 0 {{vdd}}
+Ren{suffix} en_drive{suffix} en{suffix} 1k
+Iref{suffix} 0 iref{suffix} 100u
+Rref{suffix} iref{suffix} 0 1meg
+Cref{suffix} iref{suffix} 0 0.5p"""
 
 TEMPLATE = """\
 * LNA model block simulations
@@ -35,14 +54,7 @@ TEMPLATE = """\
 .include {root}/netlist/lna.spice
 
 * core biased as in the amplifier, supply through the bond wire
-Vsup vsup 0 {{vdd}}
-Lbond vsup vbond 1n
-Rbond vbond vcc 0.1
-Ven en_drive 0 {{vdd}}
-Ren en_drive en 1k
-Iref 0 iref 100u
-Rref iref 0 1meg
-Cref iref 0 0.5p
+{core_bias}
 Xcore in e1 c2 en iref vcc 0 lna_core
 
 * DC feeds with current sensors, and DC blocks to the ports
@@ -57,14 +69,7 @@ V3 p3 0 dc 0 ac 0 portnum 3 z0 50
 Cblock3 p3 e1 1
 
 * whole amplifier as in the S-parameter bench
-Vsup_a vsup_a 0 {{vdd}}
-Lbond_a vsup_a vbond_a 1n
-Rbond_a vbond_a vcc_a 0.1
-Ven_a en_drive_a 0 {{vdd}}
-Ren_a en_drive_a en_a 1k
-Iref_a 0 iref_a 100u
-Rref_a iref_a 0 1meg
-Cref_a iref_a 0 0.5p
+{amplifier_bias}
 V4 rfin 0 dc 0 ac 0 portnum 4 z0 50
 Xpad rfin 0 cparasitic c=150f
 Xamplifier rfin rfout en_a iref_a vcc_a 0 lna
@@ -78,18 +83,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
-let ie1 = i(Vemitter)
-let ic2 = i(Vcollector)
-let v_b1 = v(xcore.b1)
-let v_cx = v(xcore.cx)
-let v_b2 = v(xcore.b2)
-let v_c2 = v(c2)
-echo "ie1 $&ie1" > {operating}
-echo "ic2 $&ic2" >> {operating}
-echo "v_b1 $&v_b1" >> {operating}
-echo "v_cx $&v_cx" >> {operating}
-echo "v_b2 $&v_b2" >> {operating}
-echo "v_c2 $&v_c2" >> {operating}
+{operating_lines}
 echo "probe value" > {probe_file}
 {resistances}
 sp lin {points} {start} {stop}
@@ -142,12 +136,18 @@ class Results:
 
 def write_deck(folder, header, netlist_path, root, probes):
     columns = " ".join(f"S_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
+    operating_lines = []
+    for number, (name, expression) in enumerate(OPERATING.items()):
+        redirect = ">" if number == 0 else ">>"
+        operating_lines += [f"let {name} = {expression}", f"echo \"{name} $&{name}\" {redirect} {OPERATING_POINT}"]
     text = TEMPLATE.format(
         header=header,
         netlist=netlist_path,
         root=root,
+        core_bias=BIAS.format(suffix=""),
+        amplifier_bias=BIAS.format(suffix="_a"),
         probes="\n".join(probe.lines() for probe in probes),
-        operating=OPERATING_POINT,
+        operating_lines="\n".join(operating_lines),
         probe_file=PROBES,
         resistances="\n".join(probe.measure(PROBES) for probe in probes if probe.kind == "resistance"),
         capacitances="\n".join(probe.measure(PROBES) for probe in probes if probe.kind == "capacitance"),
@@ -181,7 +181,7 @@ def simulate(folder):
 
 
 def read_pairs(path, names):
-    """Read 'name value' lines and check that exactly the names are there."""
+    """Read 'name value' lines and check that every one of names is there."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path.name}: no such file in {path.parent}")
