@@ -152,7 +152,7 @@ the node's admittance at
 T {Cascode node reservoir} 0 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RH
 w=0.5e-6
-l=19.4e-6
+l=4.8e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -160,26 +160,43 @@ b=0
 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l35 lab=CX}
 C {lab_pin.sym} 0 830 0 1 {name=l36 lab=HOLD}
-T {10 kohm, the same as R2,
-with no DC current. It
-hides CH at 1.6 GHz, where
-0.1 mS sits beside Q2's gm
-of about 0.12 S, and adds
-0.1% of the output noise
-at tt.} -40 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CH
+T {About 2.5 kohm, with no DC
+current. It hides CHL and
+CHU at 1.6 GHz, where 0.4 mS
+sits beside Q2's gm of about
+0.12 S. Against 10 kohm it
+lets CX follow HOLD within a
+few ns on a fast supply ramp.} -40 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CHL
 model=cap_cmim
-w=45e-6
-l=45e-6
+w=30.2e-6
+l=30.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 300 770 0 1 {name=l37 lab=HOLD}
 C {lab_pin.sym} 300 830 0 1 {name=l38 lab=GND}
-T {3.0 pF, 14 times Q2's
-base-emitter capacitance
-(0.22 pF), which carries CX
-with B2 on the EN edges.
-The largest VCE over both
-edges at 2.1 V is 1.16 to
-1.17 V, against 1.56 to
-1.65 V without it.} 260 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CHU
+model=cap_cmim
+w=33.4e-6
+l=33.4e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 770 0 1 {name=l39 lab=HOLD}
+C {lab_pin.sym} 600 830 0 1 {name=l40 lab=VCC}
+T {Lower half, 1.35 pF. On an
+EN edge VCC stands still, so
+both halves hold CX as 3.0 pF,
+14 times Q2's base-emitter
+capacitance (0.22 pF), which
+carries CX with B2.} 260 850 0 0 0.15 0.15 {}
+T {Upper half, 1.65 pF, bottom
+plate on VCC. On a supply ramp
+the halves divide VCC, so CX
+follows about VCC/2 while B2
+and Q1 are still off. CHU is
+the larger by about the rest of
+CX's capacitance to ground.
+A 100 ns ramp to 2.1 V gives
+1.10 to 1.11 V of largest VCE,
+against 1.46 to 1.72 V with all
+3.0 pF to GND.} 560 850 0 0 0.15 0.15 {}
