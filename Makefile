@@ -30,7 +30,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all netlists layout layout-plot venv test test-meas signoff bench-tt crossings sweeps touchstone plots clean
 
-all: netlists layout
+all: netlists layout venv
 
 netlists: $(NETLIST)/lna_core.spice $(NETLIST)/output_match.spice
 

@@ -71,7 +71,7 @@ The crossings of the specification's ranges (slow and cold at the high supply, f
 
 The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and the pad is its capacitance. scikit-rf cascades the pad with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
 
-The model bench (`python3 -m lna_model.bench`, the command bench `model` of signoff/lna.toml) runs the block simulations and the whole amplifier's S-parameters in one ngspice deck on the netlist that signoff gives it, which holds the extracted core, fits the model and prints its figures beside the transistors' S21. The model's S21 lies within 0.06 dB of the transistors' at every corner, and its fit error is 0.6 to 0.9% rms. It also estimates IIP3 from the cubic term of Q1's exponential, -10.6 dBm at tt against -9.08 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`.
+The model bench (`bin/venv-python -m lna_model.bench`, the command bench `model` of signoff/lna.toml) runs the block simulations and the whole amplifier's S-parameters in one ngspice deck on the netlist that signoff gives it, which holds the extracted core, fits the model and prints its figures beside the transistors' S21. The model's S21 lies within 0.06 dB of the transistors' at every corner, and its fit error is 0.6 to 0.9% rms. It also estimates IIP3 from the cubic term of Q1's exponential, -10.6 dBm at tt against -9.08 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characteristics over the corners, its large-signal behaviour and its noise contributors, with the source and run of each figure.
 
@@ -91,7 +91,7 @@ The reference is four npn13G2 units of one emitter, diode-connected through Rmat
 
 EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin, which turns off the reference and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and Q2 share the supply and neither sees more than 1.05 V at 2.1 V. The standby current is leakage and the keeper's tens of nA, under 0.12 uA at every corner.
 
-B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. Q2's base-emitter capacitance would carry CX up with B2 and overstress Q1. A reservoir of 10 kohm (RH) in series with 3.0 pF (CH) from CX to GND takes that charge, and it carries no DC current. The largest VCE of any HBT over a rising and a falling EN edge is 1.17 V at 2.1 V.
+B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. Q2's base-emitter capacitance would carry CX up with B2 and overstress Q1. A reservoir of about 2.5 kohm (RH) in series with 3.0 pF takes that charge, and it carries no DC current. The 3.0 pF is split into 1.35 pF to GND (CHL) and 1.65 pF to VCC (CHU). On an EN edge VCC stands still and both halves hold CX. On a supply ramp they divide VCC, so CX follows about VCC / 2 while B2 and Q1 are still off and Q2 does not take the whole supply. CHU is the larger half by about the rest of CX's capacitance to ground. The largest VCE of any HBT over a rising and a falling EN edge is 1.17 V at 2.1 V.
 
 Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. The supply power counts the reference current at VCC.
 
@@ -115,7 +115,7 @@ The project needs the EDA tools of this machine image on PATH (ngspice 45, xsche
 On a fresh machine, each of these commands sets up what it needs (the netlists, the layout and a Python environment in `build/`) and runs:
 
 ```
-make            # the netlists and build/layout/lna_core.gds
+make            # the netlists, build/layout/lna_core.gds and the Python environment
 make bench-tt   # the amplifier's benches at typical, one run each
 make test       # the measurement and layout-rule tests, then signoff run on every configuration
 make crossings  # the crossing runs outside CI, which rewrite doc/crossings.rst
@@ -124,6 +124,8 @@ make touchstone # build/touchstone/lna_CORNER.s2p from the extracted core at eve
 make plots      # the datasheet's plots in doc/, from the Touchstone files and the sweeps' tables
 make layout-plot  # the layout picture above, from the built GDS
 ```
+
+After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
 CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. The GDS is built, never committed.
 
@@ -141,5 +143,6 @@ CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pend
 | `sweeps/` | the configuration, decks and generators of the records too long for CI, with the tables that they write |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the crossings configuration, run outside CI, and the script that writes doc/crossings.rst |
+| `bin/venv-python` | the project's Python, which the configurations' scripts run on |
 | `tests/` | the tests of the measurement code and the rule script, their cases, and the planted faults (`tests/faults/`) |
 | `doc/` | the datasheet with its plots and their generator (`plots.py`), the design review table, the design failures, the crossings and the layout picture |
