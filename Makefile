@@ -24,13 +24,15 @@ LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's own Python, which loads the kit's PCells
 PYTHON_EXE ?= /opt/eda/bin/python3
+RTL := rtl/lna_ctrl.sv
+LOGIC := build/logic
 
 # a recipe that fails leaves no half-made target behind
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout layout-plot venv test test-meas signoff bench-tt crossings sweeps touchstone plots clean
+.PHONY: all netlists layout logic layout-plot venv test test-meas signoff bench-tt crossings sweeps touchstone plots clean
 
-all: netlists layout
+all: netlists layout logic
 
 netlists: $(NETLIST)/lna_core.spice $(NETLIST)/output_match.spice
 
@@ -55,6 +57,14 @@ $(NETLIST)/output_match.spice: models/coil.spice $(NETLIST)/leaf/output_match.sp
 	@echo "write $@"
 	@{ echo "* output_match with the coil model, written by make from models/coil.spice and xschem/"; \
 	   cat $^; } > $@
+
+# control logic compiled for ngspice's d_cosim (simulation "ivlng")
+logic: $(LOGIC)/lna_ctrl.vvp
+
+$(LOGIC)/lna_ctrl.vvp: $(RTL)
+	@mkdir -p $(@D)
+	@echo "compile $@"
+	iverilog -g2012 -Wall -o $@ $(RTL)
 
 # device cells from the kit's PCells, then the core drawn by Magic
 # Magic runs in a folder of its own, because it would load a stale .mag
@@ -90,13 +100,13 @@ $(VENV)/installed: requirements.txt
 	@touch $@
 
 # measurement code tests, then the whole sign-off of each configuration
-test: netlists layout test-meas signoff
+test: netlists layout logic test-meas signoff
 
 test-meas: venv
 	python3 -m pytest tests
 
 # run every configuration, then fail if any failed
-signoff: netlists layout venv
+signoff: netlists layout logic venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -105,7 +115,7 @@ signoff: netlists layout venv
 	exit $$status
 
 # the amplifier's benches at typical, without mismatch
-bench-tt: netlists layout venv
+bench-tt: netlists layout logic venv
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench at tt"; \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
