@@ -88,7 +88,7 @@ def function_bench():
     """Sources of benches/function.sp: code 3, then code 0."""
     frames = [
         (4.6e-6, gain_frame(3), 5.3e-6),
-        (6.0e-6, gain_frame(0), 6.5e-6),
+        (5.9e-6, gain_frame(0), 6.4e-6),
     ]
     return sources(frames, reset_release=0.1e-6)
 

@@ -253,3 +253,20 @@ by dynamic gmin stepping, so the model failed where the circuit had a
 proper operating point. The deck now fails on an error, an interrupted or
 stalled run, or an operating point that falls back to a transient one, and
 a recovered warning passes.
+
+Write port clocked twice through the input bridges
+--------------------------------------------------
+
+The first d_cosim deck gave the adc_bridge inputs two thresholds, at 30%
+and 70% of VDD. Every 1 ns edge then passed through an unknown level, and
+Icarus took both 0 to x and x to 1 on SCLK as rising edges, so each bit was
+shifted twice and no frame reached the register. The bridges now have one
+threshold at half of VDD.
+
+Control logic left unknown by a reset held from time 0
+------------------------------------------------------
+
+With RSTN low from the start of the run, the flops in d_cosim stayed
+unknown and the output bridges drove U1 to U7 at half of VDD. Icarus sees
+no falling edge in a level that is low from time 0. The write-port sources
+now pulse RSTN low from 10 ns to 100 ns.

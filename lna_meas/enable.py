@@ -1,15 +1,17 @@
 """Enable transient figures"""
 
+import argparse
 import math
 import sys
 
 import numpy as np
 
-from lna_meas import cli, waveform, wrdata
+from lna_meas import cli, gainstep, waveform, wrdata
 
 DATA_FILE = "function.dat"
 CURRENT = "i_vcc"
 OUTPUT = "v(rfout)"
+SEN = "v(sen)"
 OFF_WINDOW = 100e-9
 FINAL_WINDOW = 0.5e-6
 GAIN_WINDOW = 20e-9
@@ -69,13 +71,39 @@ def measure(folder, arguments):
     phasor = waveform.phasors(time, output, arguments.f0, duration, label=DATA_FILE)[0]
     power = waveform.dbm(phasor, arguments.rload, f"{DATA_FILE}: tone at f0")
 
-    return {
+    figures = {
         "off_current_ua": off * 1e6,
         "turn_on_us": (settled - edge) * 1e6,
         "overshoot_pct": overshoot,
         "idd_ma": final * 1e3,
         "gain_db": power - arguments.pin_dbm,
     }
+
+    # gain of each code written under the tone, and its settling
+    if arguments.codes:
+        _, sen = waveform.signal(table, SEN)
+        arguments.gain_window = duration
+        steps, _ = gainstep.steps(
+            time, output, sen, arguments.codes, tone_start, arguments, DATA_FILE
+        )
+        figures.update(steps)
+    return figures
+
+
+def codes(text):
+    """Parse the gain codes of the writes, in order."""
+    values = []
+    for field in text.split(","):
+        try:
+            value = int(field)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{field} is not a gain code") from None
+        if value not in range(4):
+            raise argparse.ArgumentTypeError(f"{value} is not a gain code (0 to 3)")
+        values.append(value)
+    if len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text} writes a code twice")
+    return values
 
 
 def build_parser():
@@ -91,6 +119,15 @@ def build_parser():
     parser.add_argument("--rload", type=cli.positive, default=50.0, help="load resistance, ohm")
     parser.add_argument(
         "--band", type=cli.positive, default=0.05, help="settling band, fraction of final current"
+    )
+    parser.add_argument(
+        "--codes",
+        type=codes,
+        default=[],
+        help="gain codes written by SEN's rising edges after the tone start, in order",
+    )
+    parser.add_argument(
+        "--step-band", type=cli.positive, default=0.5, help="settling band of the gain, dB"
     )
     return parser
 

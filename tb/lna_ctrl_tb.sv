@@ -18,8 +18,9 @@ module lna_ctrl_tb;
   int failures = 0;
   int checks = 0;
   int frames = 0;
+  int taken = 0;
   logic [1:0] expected = 2'd0;
-  int seed = SEED;
+  integer seed = SEED;
 
   lna_ctrl dut (
       .SCLK(SCLK),
@@ -93,7 +94,10 @@ module lna_ctrl_tb;
   // write a frame, update the expected code and check
   task automatic send(input logic [15:0] bits, input int length, input string label);
     write(bits, length);
-    if (length == 8 && bits[7:4] == GAIN_ADDRESS) expected = bits[1:0];
+    if (length == 8 && bits[7:4] == GAIN_ADDRESS) begin
+      expected = bits[1:0];
+      taken++;
+    end
     check(label);
   endtask
 
@@ -172,26 +176,22 @@ module lna_ctrl_tb;
     // random frames from a fixed seed, good and malformed
     $display("random frames");
     for (int index = 0; index < RANDOM_FRAMES; index++) begin
-      kind = $urandom(seed) % 6;
-      seed = seed + 1;
-      code = 2'($urandom(seed));
-      seed = seed + 1;
-      bits = 16'($urandom(seed));
-      seed = seed + 1;
+      kind = $unsigned($random(seed)) % 6;
+      code = 2'($random(seed));
+      bits = 16'($random(seed));
       case (kind)
         0, 1: begin
           bits[7:0] = frame(GAIN_ADDRESS, bits[3:2], code);
           length = 8;
         end
         2: length = 8;
-        3: length = $urandom(seed) % 13;
+        3: length = $unsigned($random(seed)) % 13;
         4: begin
           bits[7:0] = frame(GAIN_ADDRESS, bits[3:2], code);
-          length = 8 + (($urandom(seed) % 2) ? 1 : -1);
+          length = bits[15] ? 9 : 7;
         end
         default: length = 0;
       endcase
-      seed = seed + 1;
       if (kind == 5 && bits[15]) begin
         clock_idle(bits[7:0]);
         check($sformatf("random frame %0d, SCLK with SEN high", index));
@@ -200,7 +200,7 @@ module lna_ctrl_tb;
       end
     end
 
-    $display("%0d frames, %0d checks", frames, checks);
+    $display("%0d frames, %0d of them taken, %0d checks", frames, taken, checks);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

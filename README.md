@@ -108,14 +108,18 @@ Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cp
 
 lna_core's pins (IN, E1, C2, EN, IREF, VCC and GND) are labelled on metal in its top cell.
 
+## Gain-step control
+
+The control logic (rtl/lna_ctrl.sv) takes 8-bit frames on a three-wire write port (SCLK, SDATA, SEN) and drives the unit controls U1 to U7 of the gain step. Reset gives code 0, the specified state. [doc/control_logic.rst](doc/control_logic.rst) gives the frame, the codes and the port's timing. The bench `logic` runs its Icarus testbench and reset test, and the function bench runs it inside ngspice through d_cosim, writing code 3 and then code 0 under the tone.
+
 ## Running it
 
-The project needs the EDA tools of this machine image on PATH (ngspice 45, xschem, Magic, KLayout with its Python module at `$PYTHON_EXE`, and `signoff`, the project's sign-off tool) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
+The project needs the EDA tools of this machine image on PATH (ngspice 45, Icarus Verilog 13, xschem, Magic, KLayout with its Python module at `$PYTHON_EXE`, and `signoff`, the project's sign-off tool) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
 On a fresh machine, each of these commands sets up what it needs (the netlists, the layout and a Python environment in `build/`) and runs:
 
 ```
-make            # the netlists and build/layout/lna_core.gds
+make            # the netlists, build/layout/lna_core.gds and build/logic/lna_ctrl.vvp
 make bench-tt   # the amplifier's benches at typical, one run each
 make test       # the measurement and layout-rule tests, then signoff run on every configuration
 make crossings  # the crossing runs outside CI, which rewrite doc/crossings.rst
@@ -135,11 +139,13 @@ CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pend
 | `netlist/` | the hand-written levels above: `lna_core.spice` and `lna.spice` |
 | `models/coil.spice` | the lumped coil with Q = 15 at 1.6 GHz |
 | `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`) and its bias section (`bias.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
-| `benches/` | the ngspice decks |
+| `benches/` | the ngspice decks, and the generator of the function bench's write-port sources (`write_port.py`) |
+| `rtl/` | the gain-step control logic (`lna_ctrl.sv`) |
+| `tb/` | its Icarus testbenches, the model of the steering array and the runner of the bench `logic` (`run_logic.sh`) |
 | `lna_meas/` | the benches' measurement scripts (S-parameter figures, noise-parameter fit, two-tone IIP3, enable transient, large-signal sweeps, Touchstone files) |
 | `lna_model/` | the behavioural model and its command bench |
 | `sweeps/` | the configuration, decks and generators of the records too long for CI, with the tables that they write |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the crossings configuration, run outside CI, and the script that writes doc/crossings.rst |
 | `tests/` | the tests of the measurement code and the rule script, their cases, and the planted faults (`tests/faults/`) |
-| `doc/` | the datasheet with its plots and their generator (`plots.py`), the design review table, the design failures, the crossings and the layout picture |
+| `doc/` | the datasheet with its plots and their generator (`plots.py`), the control logic's guide, the design review table, the design failures, the crossings and the layout picture |
