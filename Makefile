@@ -9,7 +9,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 LEAVES := cascode bias_mirror cascode_bias output_match
 CORE_LEAVES := cascode bias_mirror cascode_bias
 NETLIST := build/netlist
-BENCHES := sparam noise iip3 dc function edges reference_step
+BENCHES := sparam noise iip3 dc function edges reference_step logic
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
