@@ -76,7 +76,7 @@ $(LAYOUT)/cells/done: layout/devices.py
 	$(PYTHON_EXE) layout/devices.py $(@D)
 	@touch $@
 
-$(LAYOUT)/lna_core.gds: layout/lna_core.tcl layout/bias.tcl $(LAYOUT)/cells/done
+$(LAYOUT)/lna_core.gds: layout/lna_core.tcl layout/bias.tcl layout/steer.tcl layout/control.tcl $(LAYOUT)/cells/done
 	@rm -f $(LAYOUT)/*.mag $@
 	@echo "draw $@"
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lna_core.tcl) \

@@ -2,21 +2,21 @@
 
 namespace eval bias {
     # place the device row and routing channel
-    variable device_y 111.0
-    variable channel_y 136.0
-    variable right_x 108.6
+    variable device_y 56.0
+    variable channel_y 81.0
+    variable right_x 111.1
 
     # stack the metal3 tracks, bottom to top, as net and height
     variable tracks {
         BD 0.8 TOP 0.8 ENB 0.8 EN 0.8 B1 0.8 BREF 0.8
-        IREF 0.8 CX 0.8 B2 0.8 VCC 2.0 GND 2.0
+        IREF 0.8 CX 0.8 BOFF 0.8 B2 0.8 VCC 2.0 GND 2.0
     }
     variable track_gap 0.8
 
     # run the metal2 ports from their track to the top edge, as net, left x and width
     variable pins {
         GND 3.0 4.5  VCC 8.5 4.5  IREF 14.0 1.6  BREF 16.6 1.6
-        B1 19.2 1.6  EN 21.8 1.6  B2 24.4 1.6  CX 27.0 1.6
+        B1 19.2 1.6  EN 21.8 1.6  B2 24.4 1.6  CX 27.0 1.6  BOFF 29.6 1.6
     }
 }
 
@@ -170,34 +170,22 @@ proc draw_bias {} {
     snap internal
     set y $bias::device_y
 
-    # place CB1 and CB2 below, CB3, CF and CL above them
-    bias::getcell_at cmim52 0.6 0.6
-    bias::getcell_at cmim52 55.6 0.6
-    bias::getcell_at cmim52 0.6 55.6
-    bias::getcell_at cmim40 55.6 55.6
-    bias::getcell_at cmim_cl 100.6 57.6
+    # place CF and CL below the device row
+    bias::getcell_at cmim40 0.6 0.6
+    bias::getcell_at cmim_cl 50.6 2.6
 
-    # join the B2 top plates and take them to the track
-    bias::rect metal6 52.0 20.0 56.2 32.0
-    bias::rect metal6 20.0 52.0 32.0 56.2
-    bias::rect metal6 2.0 106.0 5.0 [expr {[lindex [bias::track B2] 0] - 4.5}]
-    bias::drop_topmetal1 B2 2.0 5.0
+    # join the IREF top plates and take them up to the track
+    bias::rect metal6 38.0 4.0 52.0 8.0
+    bias::rect metal6 54.5 6.0 57.5 [expr {[lindex [bias::track IREF] 0] - 4.5}]
+    bias::rect metal6 50.0 6.0 57.5 9.0
+    bias::drop_topmetal1 IREF 54.5 57.5
 
-    # join the GND bottom plates and take them to the track
-    bias::rect metal5 52.8 36.0 55.4 46.0
-    bias::rect metal5 36.0 52.8 46.0 55.4
-    bias::rect metal5 70.0 52.8 80.0 55.4
-    bias::rect metal5 8.0 108.0 12.0 [expr {[lindex [bias::track GND] 0] - 1.0}]
+    # take the GND bottom plate and the BREF bottom plate to their tracks
+    bias::rect metal5 8.0 40.0 12.0 [expr {[lindex [bias::track GND] 0] - 1.0}]
     bias::drop_metal5 GND 8.0 12.0
-
-    # join the IREF top plates and take them to the track
-    bias::rect metal6 94.5 58.5 101.5 64.0
-    bias::rect metal6 104.5 65.0 107.5 [expr {[lindex [bias::track IREF] 0] - 4.5}]
-    bias::drop_topmetal1 IREF 104.5 107.5
-
-    # take the BREF bottom plate to the track
-    bias::rect metal5 99.0 66.0 102.0 [expr {[lindex [bias::track BREF] 0] - 1.0}]
-    bias::drop_metal5 BREF 99.0 102.0
+    bias::rect metal5 59.0 3.0 62.0 [expr {[lindex [bias::track BREF] 0] - 1.0}]
+    bias::rect metal5 58.0 3.0 62.0 6.0
+    bias::drop_metal5 BREF 59.0 62.0
 
     # draw RM as 15 series segments of 22.95 um, joined at the top and bottom in turn
     # LVS merges them into 344.25 um against the schematic's 344.3 um.
@@ -226,8 +214,9 @@ proc draw_bias {} {
 
     # place RF, R2 and R1
     bias::resistor rppd_rf 36.0 $y 9.57 IREF B1
-    bias::resistor rppd_r2 53.0 $y 19.4 BD B2
+    bias::resistor rppd_r2b 53.0 $y 13.52 BD BOFF
     bias::resistor rppd_r1 56.0 $y 4.1 TOP B2
+    bias::resistor rppd_r2a 58.5 $y 5.67 BOFF B2
 
     # place QD, diode-connected, inside its own substrate ring
     set qx 44.0
@@ -245,25 +234,25 @@ proc draw_bias {} {
     bias::stub GND [expr {$qx - 5.25}] [expr {$qx - 4.95}] $qy
 
     # place the MH header
-    bias::mos bias_mh sg13_hv_pmos {w 10 l 0.4 nf 2} 60.0 $y 11.18 \
+    bias::mos bias_mh sg13_hv_pmos {w 10 l 0.4 nf 2} 62.5 $y 11.18 \
         {TOP 0.51 10.3 VCC 1.29 10.3 TOP 2.07 10.3} {0.9 1.68} ENB 3.03 VCC
 
     # place the EN inverter and the IREF pull-down
-    bias::mos bias_mp sg13_hv_pmos {w 2 l 0.4 nf 1} 66.0 $y 3.18 \
+    bias::mos bias_mp sg13_hv_pmos {w 2 l 0.4 nf 1} 68.5 $y 3.18 \
         {ENB 0.51 2.3 VCC 1.29 2.3} {0.9} EN 2.25 VCC
-    bias::mos bias_mn sg13_hv_nmos {w 1 l 0.45 nf 1} 71.0 $y 2.18 \
+    bias::mos bias_mn sg13_hv_nmos {w 1 l 0.45 nf 1} 73.5 $y 2.18 \
         {ENB 0.51 1.3 GND 1.34 1.3} {0.925} EN 2.3 GND
-    bias::mos bias_md sg13_hv_nmos {w 4 l 0.45 nf 1} 75.0 $y 5.18 \
+    bias::mos bias_md sg13_hv_nmos {w 4 l 0.45 nf 1} 77.5 $y 5.18 \
         {IREF 0.51 4.3 GND 1.34 4.3} {0.925} ENB 2.3 GND
 
     # place the CX keeper, each half in its own well
-    bias::mos bias_mku sg13_hv_pmos {w 0.3 l 10 nf 1} 80.0 $y 1.48 \
+    bias::mos bias_mku sg13_hv_pmos {w 0.3 l 10 nf 1} 82.5 $y 1.48 \
         {CX 0.51 0.74 VCC 10.89 0.74} {5.7} CX 11.85 VCC
-    bias::mos bias_mkl sg13_hv_pmos {w 0.3 l 10 nf 1} 95.0 $y 1.48 \
+    bias::mos bias_mkl sg13_hv_pmos {w 0.3 l 10 nf 1} 97.5 $y 1.48 \
         {GND 0.51 0.74 CX 10.89 0.74} {5.7} GND 11.85 CX
 
     # widen the keepers' short drain and source strips to the Metal1 area rule
-    foreach x {80.0 95.0} {
+    foreach x {82.5 97.5} {
         bias::rect metal1 [expr {$x + 0.26}] [expr {$y + 0.63}] [expr {$x + 0.9}] [expr {$y + 0.85}]
         bias::rect metal1 [expr {$x + 10.5}] [expr {$y + 0.63}] [expr {$x + 11.14}] [expr {$y + 0.85}]
     }

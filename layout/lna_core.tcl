@@ -11,6 +11,8 @@ foreach path [lsort [glob cells/*.gds]] {
     gds read $path
 }
 source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [info script]] control.tcl]
+source [file join [file dirname [info script]] steer.tcl]
 
 # paint one rectangle in um
 proc core_rect {layer x1 y1 x2 y2} {
@@ -38,6 +40,8 @@ proc core_port {net layer x1 y1 x2 y2} {
 }
 
 draw_bias
+draw_control
+draw_steer
 load lna_core
 snap internal
 
@@ -100,33 +104,14 @@ core_rect metal3 0.3 -3.0 16.2 [expr {$top + 3.0}]
 core_rect via3 0.5 -2.8 16.0 [expr {$top + 2.8}]
 core_rect metal4 0.3 -3.0 16.2 [expr {$top + 3.0}]
 
-# Q2, seven units centred on the column
 set middle [expr {$top / 2.0}]
-set q2_x 30.0
-for {set unit 0} {$unit < 7} {incr unit} {
-    set y [expr {$middle + ($unit - 3) * $pitch}]
-    core_place npn10 $q2_x $y
 
-    # emitter straight onto the CX bus
-    core_rect metal2 23.5 [expr {$y - 0.785}] [expr {$q2_x - 0.925}] [expr {$y + 0.77}]
+# steering array beside the column, its CX bus on Q1's and its middle level with Q1's
+set steer_x 31.5
+set steer_y [expr {$middle - ($steer::rows - 1) * $steer::pitch_y / 2.0}]
+core_place lna_steer $steer_x $steer_y
 
-    # collector to the C2 bus
-    core_rect metal1 [expr {$q2_x + 17.575}] [expr {$y + 1.02}] 54.0 [expr {$y + 1.46}]
-    core_rect via1 51.1 [expr {$y + 1.05}] 53.9 [expr {$y + 1.43}]
-
-    # base to the B2 bus, under the C2 bus
-    core_rect metal1 [expr {$q2_x + 17.625}] [expr {$y - 1.26}] 56.0 [expr {$y - 1.02}]
-    core_rect metal1 54.8 [expr {$y - 1.39}] 56.0 [expr {$y - 0.89}]
-    core_rect via1 54.9 [expr {$y - 1.34}] 55.9 [expr {$y - 0.94}]
-    core_rect metal2 54.8 [expr {$y - 1.39}] 58.0 [expr {$y - 0.89}]
-    core_rect via2 56.5 [expr {$y - 1.39}] 58.0 [expr {$y - 0.89}]
-}
-set q2_bottom [expr {$middle - 3 * $pitch - 4.0}]
-set q2_top [expr {$middle + 3 * $pitch + 4.0}]
-core_rect metal2 51.0 $q2_bottom 54.0 $q2_top
-core_rect metal3 56.5 -4.0 58.0 $q2_top
-
-# substrate ring around the HBTs, with a strip between Q1 and Q2
+# substrate ring around Q1 and the reference
 set ring_bottom -8.0
 set ring_top [expr {$top + 8.0}]
 proc core_ring {x1 y1 x2 y2} {
@@ -134,10 +119,9 @@ proc core_ring {x1 y1 x2 y2} {
     core_rect ptapc $x1 $y1 $x2 $y2
     core_rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
 }
-core_ring -16.0 $ring_bottom 61.0 [expr {$ring_bottom + 1.0}]
-core_ring -16.0 [expr {$ring_top - 1.0}] 61.0 $ring_top
+core_ring -16.0 $ring_bottom 25.6 [expr {$ring_bottom + 1.0}]
+core_ring -16.0 [expr {$ring_top - 1.0}] 25.6 $ring_top
 core_ring -16.0 [expr {$ring_bottom + 2.2}] -15.0 [expr {$ring_top - 2.2}]
-core_ring 60.0 [expr {$ring_bottom + 2.2}] 61.0 [expr {$ring_top - 2.2}]
 core_ring 24.6 [expr {$ring_bottom + 2.2}] 25.6 [expr {$ring_top - 2.2}]
 
 # E1 out to the left at the middle of the column, on metal5
@@ -159,22 +143,6 @@ core_place cmim57 -100.0 [expr {$middle + 12.0}]
 core_rect metal6 -99.7 [expr {$middle + $cbe_side / 2.0 - 1.0}] -3.8 [expr {$middle + 13.0}]
 core_vias {via5 via4 via3 via2} -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
 
-# CX reservoir beside Q2: RH from the CX bus, CH to the ring
-set rh_y [expr {$middle - 10.0}]
-core_place rppd_r2 64.0 $rh_y
-core_vias {via2 via3} 21.6 [expr {$rh_y + 19.9}] 23.4 [expr {$rh_y + 20.9}]
-core_rect metal4 21.5 [expr {$rh_y + 19.8}] 65.1 [expr {$rh_y + 21.0}]
-core_rect metal1 63.9 [expr {$rh_y + 19.53}] 65.1 [expr {$rh_y + 21.0}]
-core_vias {via1 via2 via3} 64.0 [expr {$rh_y + 20.0}] 65.0 [expr {$rh_y + 20.9}]
-
-core_place cmim45 68.0 [expr {$middle - 22.5}]
-core_rect metal1 64.02 [expr {$rh_y - 4.0}] 64.48 [expr {$rh_y - 0.13}]
-core_rect metal1 63.4 [expr {$rh_y - 5.6}] 65.1 [expr {$rh_y - 3.9}]
-core_vias {via1 via2 via3 via4 via5} 63.5 [expr {$rh_y - 5.5}] 65.0 [expr {$rh_y - 4.0}]
-core_rect metal6 63.1 [expr {$rh_y - 5.8}] 69.0 [expr {$rh_y - 3.7}]
-
-core_rect metal5 59.9 [expr {$middle + 18.0}] 68.0 [expr {$middle + 21.0}]
-core_vias {via4 via3 via2 via1} 60.0 [expr {$middle + 18.1}] 61.0 [expr {$middle + 20.9}]
 
 # CF2 beside the array, its top plate on the IREF bus and its bottom plate on the ring
 core_place cmim_cf2 -70.0 0.0
@@ -187,7 +155,7 @@ core_vias {via4 via3 via2 via1} -16.0 20.1 -15.0 23.9
 
 # bias section below the array, its pins facing a channel under the ring
 set bias_x -100.0
-set bias_top -29.5
+set bias_top -36.5
 select clear
 load lna_bias
 select top cell
@@ -229,7 +197,23 @@ core_strap BREF -12.0 metal3 -13.5 -12.0
 core_strap IREF -15.0 metal3 -10.5 -9.0
 core_strap B1 -18.0 metal2 -6.0 -4.5
 core_strap CX -21.0 metal2 21.5 23.5
-core_strap B2 -24.0 metal3 56.5 58.0
+
+# channel straps on to the steering section's straps, each farther right than the one above
+proc core_steer_strap {net track} {
+    global steer_x steer_y
+    lassign [core_pin $net] x1 y1 x2 y2
+    set bottom [expr {$track - 0.75}]
+    set top [expr {$track + 0.75}]
+    set strap [expr {$steer_x + [steer::strap_x $net]}]
+    core_rect metal2 $x1 $y2 $x2 $top
+    core_vias {via2 via3} $x1 $bottom $x2 $top
+    core_rect metal4 $x1 $bottom [expr {$strap + 1.5}] $top
+    core_rect metal4 $strap $bottom [expr {$strap + 1.5}] [expr {$steer_y + $steer::control_y0 - 1.0}]
+}
+core_steer_strap VCC -24.0
+core_steer_strap B2 -27.0
+core_steer_strap BOFF -30.0
+core_steer_strap GND -33.0
 
 # bias ground to the ring's lower left corner
 lassign [core_pin GND] x1 y1 x2 y2
@@ -238,10 +222,68 @@ core_vias {via2 via3} $x1 -8.0 $x2 -7.0
 core_rect metal4 $x1 -8.0 -14.0 -7.0
 core_vias {via3 via2 via1} -16.0 -8.0 -14.0 -7.0
 
+# DUMP decoupling under the steering section, six pieces in two rows of three
+# Their bottom plates lie over the channel, where they drop onto the GND strap.
+set dump_x {13.1 90.2 167.3}
+set dump_y {-73.6 -150.7}
+set dump_side 75.0
+foreach y $dump_y {
+    foreach x $dump_x {
+        core_place cmim75 $x $y
+    }
+    foreach x [lrange $dump_x 0 1] {
+        core_rect metal5 [expr {$x + $dump_side}] [expr {$y + 30.0}] [expr {$x + 77.6}] [expr {$y + 45.0}]
+        core_rect metal6 [expr {$x + $dump_side - 1.0}] [expr {$y + 30.0}] [expr {$x + 78.6}] [expr {$y + 45.0}]
+    }
+}
+foreach x $dump_x {
+    core_rect metal5 [expr {$x + 30.0}] [expr {[lindex $dump_y 1] + $dump_side}] [expr {$x + 45.0}] [expr {[lindex $dump_y 0] + 1.0}]
+    core_rect metal6 [expr {$x + 30.0}] [expr {[lindex $dump_y 1] + $dump_side - 1.0}] [expr {$x + 45.0}] [expr {[lindex $dump_y 0] + 1.0}]
+}
+core_rect via4 25.0 -33.75 30.0 -32.25
+
+# DUMP's top plates up to the DUMP bus
+lassign $steer::dump_bus bus_left bus_right
+set dump_left [expr {$steer_x + $bus_left}]
+set dump_right [expr {$steer_x + $bus_right}]
+core_rect metal6 [expr {$dump_left - 1.0}] 0.5 [expr {$dump_right + 1.0}] 5.4
+core_rect metal5 [expr {$dump_left - 0.4}] 2.7 [expr {$dump_right + 0.4}] 5.1
+core_rect metal4 [expr {$dump_left - 0.2}] 2.8 [expr {$dump_right + 0.2}] 5.0
+core_vias {via5 via4 via3} $dump_left 2.9 $dump_right 4.9
+
+# DUMP's feed, four rppd in parallel from the VCC strap to the DUMP bus
+set feed_y -8.0
+set feed_x {70.0 82.0 94.0 106.0}
+core_rect metal3 $dump_left -1.6 $dump_right 2.9
+core_rect via2 $dump_left -1.6 $dump_right -0.6
+core_rect metal2 $dump_left -1.6 [expr {[lindex $feed_x end] + 10.0}] -0.6
+foreach x $feed_x {
+    core_place rppd_rd $x $feed_y
+    core_rect metal1 [expr {$x + 0.02}] [expr {$feed_y + 6.13}] [expr {$x + 9.98}] [expr {$feed_y + 7.0}]
+    core_rect via1 [expr {$x + 0.5}] [expr {$feed_y + 6.3}] [expr {$x + 9.5}] [expr {$feed_y + 6.9}]
+    core_rect metal2 [expr {$x + 0.02}] [expr {$feed_y + 6.2}] [expr {$x + 9.98}] -0.6
+    core_rect metal1 [expr {$x + 0.02}] [expr {$feed_y - 1.0}] [expr {$x + 9.98}] [expr {$feed_y - 0.13}]
+    core_rect via1 [expr {$x + 0.5}] [expr {$feed_y - 0.9}] [expr {$x + 9.5}] [expr {$feed_y - 0.3}]
+    core_rect metal2 [expr {$x + 3.0}] -24.75 [expr {$x + 7.0}] [expr {$feed_y - 0.2}]
+    core_rect metal2 [expr {$x + 0.02}] [expr {$feed_y - 1.0}] [expr {$x + 9.98}] [expr {$feed_y - 0.2}]
+    core_vias {via2 via3} [expr {$x + 3.0}] -24.75 [expr {$x + 7.0}] -23.25
+}
+
 # ports, labelled on metal in this cell
 core_port IN metal5 -100.6 100.0 -98.6 110.0
 core_port E1 metal5 -46.0 [expr {$middle - 6.0}] -44.0 [expr {$middle + 6.0}]
-core_port C2 metal2 51.0 [expr {$middle - 2.0}] 54.0 [expr {$middle + 2.0}]
+lassign $steer::c2_bus bus_left bus_right
+lassign [steer::ring_y] steer_bottom steer_top
+core_port C2 metal3 [expr {$steer_x + $bus_left}] [expr {$steer_y + $steer_top + 3.0}] \
+    [expr {$steer_x + $bus_right}] [expr {$steer_y + $steer_top + 7.5}]
+set vdd [expr {$steer_x + [steer::strap_x VDD]}]
+core_port VDD metal4 $vdd [expr {$middle - 2.0}] [expr {$vdd + 1.5}] [expr {$middle + 2.0}]
+lassign [control::track U] u_bottom u_top
+set u_right [expr {$steer_x + $steer::control_x + $control::width}]
+for {set unit 1} {$unit < 8} {incr unit} {
+    set y [expr {$steer_y + $steer::control_y0 + $unit * $steer::control_pitch}]
+    core_port U$unit metal3 [expr {$u_right - 2.0}] [expr {$y + $u_bottom}] $u_right [expr {$y + $u_top}]
+}
 core_port GND metal1 20.0 [expr {$ring_bottom - 0.1}] 40.0 [expr {$ring_bottom + 1.1}]
 foreach net {EN IREF VCC} {
     lassign [core_pin $net] x1 y1 x2 y2
