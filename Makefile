@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
-LEAVES := cascode bias_mirror cascode_bias output_match
-CORE_LEAVES := cascode bias_mirror cascode_bias
+LEAVES := cascode cb_steer bias_mirror cascode_bias level_up output_match
+CORE_LEAVES := cascode cb_steer bias_mirror cascode_bias level_up
 NETLIST := build/netlist
 BENCHES := sparam noise iip3 dc function edges reference_step
 VENV := build/venv
@@ -44,7 +44,7 @@ $(NETLIST)/leaf/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-# core with its three leaves, the unit that signoff simulates
+# core with its five leaves, the unit that signoff simulates
 $(NETLIST)/lna_core.spice: netlist/lna_core.spice $(CORE_LEAVES:%=$(NETLIST)/leaf/%.spice)
 	@echo "write $@"
 	@{ echo "* lna_core with its leaves, written by make from netlist/lna_core.spice and xschem/"; \

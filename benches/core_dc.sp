@@ -12,6 +12,20 @@ Rbond vbond vcc 0.1
 Ven en_drive 0 pwl(0 0 10n 0 11n {vdd*en_level})
 Ren en_drive en 1k
 
+* logic supply through its series resistance
+Vdd vdd_drive 0 {vdd_logic}
+Rdd vdd_drive vdd 1
+
+* unit controls held at code 0, a logic low through 1 kohm each
+Vcode code_low 0 0
+Ru1 code_low u1 1k
+Ru2 code_low u2 1k
+Ru3 code_low u3 1k
+Ru4 code_low u4 1k
+Ru5 code_low u5 1k
+Ru6 code_low u6 1k
+Ru7 code_low u7 1k
+
 * reference current source with its output impedance
 Iref 0 iref 100u
 Rref iref 0 1meg
@@ -19,7 +33,7 @@ Cref iref 0 0.5p
 
 * core with its emitter coil, its load coil and a quiet input
 Rsrc in 0 50
-Xcore in e1 c2 en iref vcc 0 lna_core
+Xcore in e1 c2 en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
 Xle e1 0 coil l=0.7n
 Xll vcc c2 coil l=8.9n
 
@@ -34,13 +48,16 @@ meas tran ve1_on avg v(e1) from=2.8u to=3u
 meas tran vc2_on avg v(c2) from=2.8u to=3u
 meas tran vqref_on avg v(iref) from=2.8u to=3u
 meas tran vqd_on avg v(xcore.bd) from=2.8u to=3u
+meas tran vdump_on avg v(xcore.dump) from=2.8u to=3u
 let vq1_on = vcx_on - ve1_on
-let vq2_on = vc2_on - vcx_on
+let vql_on = vc2_on - vcx_on
+let vqdump_on = vdump_on - vcx_on
 echo "vce_q1_v = $&vq1_on"
-echo "vce_q2_v = $&vq2_on"
+echo "vce_ql_v = $&vql_on"
+echo "vce_qd_v = $&vqdump_on"
 
 * keep the enabled readings, which the next run's plot hides
-set vces_on = ( $&vq1_on $&vq2_on $&vqref_on $&vqd_on )
+set vces_on = ( $&vq1_on $&vql_on $&vqdump_on $&vqref_on $&vqd_on )
 
 * disabled, the same read
 alterparam en_level=0
@@ -51,13 +68,16 @@ meas tran ve1_off avg v(e1) from=2.8u to=3u
 meas tran vc2_off avg v(c2) from=2.8u to=3u
 meas tran vqref_off avg v(iref) from=2.8u to=3u
 meas tran vqd_off avg v(xcore.bd) from=2.8u to=3u
+meas tran vdump_off avg v(xcore.dump) from=2.8u to=3u
 let vq1_off = vcx_off - ve1_off
-let vq2_off = vc2_off - vcx_off
+let vql_off = vc2_off - vcx_off
+let vqdump_off = vdump_off - vcx_off
 echo "vce_q1_off_v = $&vq1_off"
-echo "vce_q2_off_v = $&vq2_off"
+echo "vce_ql_off_v = $&vql_off"
+echo "vce_qd_off_v = $&vqdump_off"
 
 * largest VCE of any HBT over both states
-compose vces values $vces_on $&vq1_off $&vq2_off $&vqref_off $&vqd_off
+compose vces values $vces_on $&vq1_off $&vql_off $&vqdump_off $&vqref_off $&vqd_off
 let vce_max_v = vecmax(vces)
 echo "vce_max_v = $&vce_max_v"
 .endc

@@ -11,10 +11,20 @@ Ren en_drive en 1k
 Iref 0 iref 100u
 Rref iref 0 1meg
 Cref iref 0 0.5p
+Vdd vdd_drive 0 {vdd_logic}
+Rdd vdd_drive vdd 1
+Vcode code_low 0 0
+Ru1 code_low u1 1k
+Ru2 code_low u2 1k
+Ru3 code_low u3 1k
+Ru4 code_low u4 1k
+Ru5 code_low u5 1k
+Ru6 code_low u6 1k
+Ru7 code_low u7 1k
 Vs vs 0 dc 0 ac 1
 Rs vs rfin 50 noisy=0
 Xpad rfin 0 cparasitic c=150f
-Xdut rfin rfout en iref vcc 0 lna
+Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
 Rload rfout 0 50 noisy=0
 
 * input stage alone, the core with Le and the output match, driven at IN
@@ -27,10 +37,20 @@ Renn en_driven enn 1k
 Irefn 0 irefn 100u
 Rrefn irefn 0 1meg
 Crefn irefn 0 0.5p
+Vddn vdd_driven 0 {vdd_logic}
+Rddn vdd_driven vddn 1
+Vcoden code_lown 0 0
+Ru1n code_lown u1n 1k
+Ru2n code_lown u2n 1k
+Ru3n code_lown u3n 1k
+Ru4n code_lown u4n 1k
+Ru5n code_lown u5n 1k
+Ru6n code_lown u6n 1k
+Ru7n code_lown u7n 1k
 Vsn vsn 0 dc 0 ac 1
 Rsn vsn xn 50 noisy=0
 Lsn xn inn 1n
-Xcoren inn e1n c2n enn irefn vccn 0 lna_core
+Xcoren inn e1n c2n enn irefn vccn 0 vddn u1n u2n u3n u4n u5n u6n u7n lna_core
 Xlen e1n 0 coil l={lna_le}
 Xomn c2n rfoutn vccn 0 output_match
 Rloadn rfoutn 0 50 noisy=0

@@ -7,13 +7,13 @@
 .param lna_lb=10n
 .param lna_le=0.7n
 
-.subckt lna RFIN RFOUT EN IREF VCC GND
+.subckt lna RFIN RFOUT EN IREF VCC GND VDD U1 U2 U3 U4 U5 U6 U7
 
 * base coil
 Xlb RFIN IN coil l={lna_lb}
 
 * drawn core
-Xcore IN E1 C2 EN IREF VCC GND lna_core
+Xcore IN E1 C2 EN IREF VCC GND VDD U1 U2 U3 U4 U5 U6 U7 lna_core
 
 * emitter degeneration
 Xle E1 GND coil l={lna_le}

@@ -12,10 +12,11 @@ C {ipin.sym} -400 -80 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VCC}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=GND}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=BD}
+C {iopin.sym} -400 80 0 0 {name=p8 lab=BOFF}
 T {EN is not used inside. The
 header runs from ENB. BD is
 brought out for the headroom
-benches.} -400 80 0 0 0.15 0.15 {}
+benches.} -400 120 0 0 0.15 0.15 {}
 T {Divider, header and bypass} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MH
 l=0.4u
@@ -32,7 +33,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TOP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VCC}
 T {Opens the divider at its
 top while EN is low, so B2
-falls through R2 and QD.
+falls through R2A, R2B and QD.
 Two 10 um fingers give 280
 to 450 ohm, counted into
 R1.} -40 50 0 0 0.15 0.15 {}
@@ -53,20 +54,35 @@ the largest VCE of Q1 and
 Q2 at 2.1 V. A 10% error
 in R1 moves CX by only
 25 mV.} 160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} 400 -60 0 0 {name=R2A
 w=0.5e-6
-l=19.4e-6
+l=5.67e-6
 model=rppd
 body=GND
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=B2}
-C {lab_pin.sym} 400 30 0 1 {name=l8 lab=BD}
-T {10 kohm. CX is close to
-the drop across R2, so it
-sets CX near 1.0 V with
-about 0.1 mA.} 360 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 -90 0 1 {name=l7 lab=B2}
+C {lab_pin.sym} 400 -30 0 1 {name=l8 lab=BOFF}
+C {sg13g2_pr/rppd.sym} 400 60 0 0 {name=R2B
+w=0.5e-6
+l=13.52e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 400 30 0 1 {name=l39 lab=BOFF}
+C {lab_pin.sym} 400 90 0 1 {name=l40 lab=BD}
+T {R2 in two parts, 10 kohm
+in all. The tap BOFF sits
+0.3 V below B2 and holds
+the bases of the steering
+units that are off. CX is
+close to the drop across
+R2A and R2B, so they set
+CX near 1.0 V with about
+0.1 mA.} 360 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=BD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=BD}
