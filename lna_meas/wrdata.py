@@ -166,5 +166,5 @@ def write(path, columns):
             names.append(name)
             arrays.append(values)
 
-    header = " " + "".join(f"{name:<16s}" for name in names)
+    header = " " + " ".join(f"{name:<15s}" for name in names)
     np.savetxt(path, np.column_stack(arrays), fmt="% .8e", header=header, comments="")

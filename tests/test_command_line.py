@@ -15,6 +15,7 @@ from lna_meas import wrdata
 from test_enable import TONE, piecewise, tone
 from test_noisefit import two_port, write_points
 from test_sparam import LOW_K, SECOND_K, write_point, write_sparameters
+from test_steps import make_steps
 from test_twotone import amplifier_output
 from test_waveform import uneven_time
 
@@ -51,6 +52,7 @@ TOOLS = {
     "noisefit": (make_noisefit, {"noise_fit.dat": "vn"}),
     "twotone": (make_twotone, {"iip3.dat": "v(rfout)"}),
     "enable": (make_enable, {"function.dat": "i_vcc"}),
+    "steps": (make_steps, {"steps_f0_code3.dat": "S_2_1", "steps_sweep_code0.dat": "S_1_2"}),
 }
 
 
