@@ -253,3 +253,18 @@ by dynamic gmin stepping, so the model failed where the circuit had a
 proper operating point. The deck now fails on an error, an interrupted or
 stalled run, or an operating point that falls back to a transient one, and
 a recovered warning passes.
+
+DUMP decoupled too lightly for the isolation
+--------------------------------------------
+
+The first steering array fed DUMP through 40 ohm of rppd with two cap_cmim
+of 4.5 pF to GND. The steps bench gave steps within 0.52 dB at tt, but
+DUMP's share of C2's voltage at code 3 was only 16 dB below C2's own signal.
+A probe current into DUMP showed the path. VCC moved by 0.14 of DUMP's RF
+voltage through the feed, and C2 followed VCC through LL with a gain of
+1.2. The dumped current must therefore see a lower impedance to GND than
+VCC does through the feed. Six pieces of 8.4 pF (75 um, the MIM.g limit)
+gave 31.2 dB at tt but 28.9 dB at fast_cold, where the resistors and the
+capacitors are both at their low ends. The feed was raised to 47 ohm, which
+still holds QD out of saturation at the 15 mA that the low states dump at
+their rated input, and a seventh piece was added.

@@ -36,7 +36,7 @@ OPERATING = {
 }
 OPERATING_NAMES = tuple(OPERATING)
 
-# supply, enable and reference as in the benches, for one circuit
+# supply, enable, reference, logic supply and code 0 as in the benches, for one circuit
 BIAS = """\
 Vsup{suffix} vsup{suffix} 0 {{vdd}}
 Lbond{suffix} vsup{suffix} vbond{suffix} 1n
@@ -45,7 +45,17 @@ Ven{suffix} en_drive{suffix} 0 {{vdd}}
 Ren{suffix} en_drive{suffix} en{suffix} 1k
 Iref{suffix} 0 iref{suffix} 100u
 Rref{suffix} iref{suffix} 0 1meg
-Cref{suffix} iref{suffix} 0 0.5p"""
+Cref{suffix} iref{suffix} 0 0.5p
+Vdd{suffix} vdd_drive{suffix} 0 {{vdd_logic}}
+Rdd{suffix} vdd_drive{suffix} vdd{suffix} 1
+Vcode{suffix} code_low{suffix} 0 0
+Ru1{suffix} code_low{suffix} u1{suffix} 1k
+Ru2{suffix} code_low{suffix} u2{suffix} 1k
+Ru3{suffix} code_low{suffix} u3{suffix} 1k
+Ru4{suffix} code_low{suffix} u4{suffix} 1k
+Ru5{suffix} code_low{suffix} u5{suffix} 1k
+Ru6{suffix} code_low{suffix} u6{suffix} 1k
+Ru7{suffix} code_low{suffix} u7{suffix} 1k"""
 
 TEMPLATE = """\
 * LNA model block simulations
@@ -55,7 +65,7 @@ TEMPLATE = """\
 
 * core biased as in the amplifier, supply through the bond wire
 {core_bias}
-Xcore in e1 c2 en iref vcc 0 lna_core
+Xcore in e1 c2 en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
 
 * DC feeds with current sensors, and DC blocks to the ports
 Vemitter e1 e1_feed 0
@@ -72,7 +82,7 @@ Cblock3 p3 e1 1
 {amplifier_bias}
 V4 rfin 0 dc 0 ac 0 portnum 4 z0 50
 Xpad rfin 0 cparasitic c=150f
-Xamplifier rfin rfout en_a iref_a vcc_a 0 lna
+Xamplifier rfin rfout en_a iref_a vcc_a 0 vdd_a u1_a u2_a u3_a u4_a u5_a u6_a u7_a lna
 V5 rfout 0 dc 0 ac 0 portnum 5 z0 50
 
 * kit passives of the model, one copy each

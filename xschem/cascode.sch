@@ -27,8 +27,9 @@ N 420 -30 420 -180 {lab=CX}
 N 420 0 500 0 {lab=GND}
 N 420 30 420 80 {lab=E1}
 T {Q1: 14 units of Nx=10
-(140 emitters), 3.25 mA and
-VCE 0.97 V at tt. The low
+(140 emitters), 3.24 mA and
+VCE 0.96 V at tt on the
+schematic. The low
 current density lets beta,
 not rb, set Gopt. Four
 reference units make N = 35.} 440 -150 0 0 0.2 0.2 {}

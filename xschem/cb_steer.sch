@@ -31,7 +31,7 @@ send unit k to C2. SDk high
 sends it to DUMP. Unit 0 always
 conducts to C2.} -400 70 0 0 0.15 0.15 {}
 N -100 -100 3020 -100 {lab=C2}
-N 820 -160 3700 -160 {lab=DUMP}
+N 820 -160 3760 -160 {lab=DUMP}
 N -100 100 3220 100 {lab=CX}
 N -100 300 3240 300 {lab=B2}
 N -100 450 3240 450 {lab=BOFF}
@@ -40,9 +40,11 @@ C {sg13g2_pr/cap_cpara.sym} -40 -70 0 0 {name=CW1 model=cparasitic C=40f spicepr
 C {lab_pin.sym} -40 -40 0 0 {name=l1 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} -40 130 0 0 {name=CW2 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} -40 160 0 0 {name=l2 lab=GND}
-T {About 3.2 mm of bus each
-for C2 and CX, at about
-12 fF per 100 um.} -100 -260 0 0 0.15 0.15 {}
+T {Estimated loads of the C2
+and CX buses, which run the
+length of the array; DUMP's
+is CW3. Drop them once the
+array is extracted.} -100 -260 0 0 0.15 0.15 {}
 T {Unit 0} 160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QL0[7:0] model=npn13G2 spiceprefix=X Nx=1}
 N 220 -30 220 -100 {lab=C2}
@@ -61,7 +63,8 @@ N 240 360 240 390 {lab=BL0}
 C {sg13g2_pr/cap_cmim.sym} 180 405 0 0 {name=CBL0 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 435 0 0 {name=l16 lab=GND}
 T {QL0: 8 instances of Nx=1, like
-every unit, at about 50 uA each.
+every unit, at 51 uA each and
+VCE 1.02 V at tt.
 Its base network equals the
 switched units', with the switch
 to B2 held on and the one to
@@ -298,26 +301,27 @@ N 3240 360 3240 390 {lab=BD7}
 C {sg13g2_pr/cap_cmim.sym} 3180 405 0 0 {name=CBD7 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3180 435 0 0 {name=l7_33 lab=GND}
 T {Each switched base has its own
-0.5 pF, so no base sees its
+0.49 pF, so no base sees its
 switch at RF. The off level is
-BOFF, 0.3 V below B2, never CX
-or GND: the switched charge
-droops B2 little, and no base
-is reverse-biased.} 440 500 0 0 0.15 0.15 {}
+BOFF, 0.3 V below B2 and never
+CX or GND, so the switched
+charge droops B2 little and no
+base is reverse-biased.} 440 500 0 0 0.15 0.15 {}
 T {DUMP feed and decoupling} 3300 -560 0 0 0.3 0.3 {}
 N 3300 -260 3640 -260 {lab=VCC}
-C {sg13g2_pr/rppd.sym} 3300 -230 0 0 {name=RD1 w=10e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 -230 0 0 {name=RD1 w=10e-6 l=7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 3300 -200 3300 -160 {lab=DUMP}
-C {sg13g2_pr/rppd.sym} 3360 -230 0 0 {name=RD2 w=10e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3360 -230 0 0 {name=RD2 w=10e-6 l=7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 3360 -200 3360 -160 {lab=DUMP}
-C {sg13g2_pr/rppd.sym} 3420 -230 0 0 {name=RD3 w=10e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 -230 0 0 {name=RD3 w=10e-6 l=7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 3420 -200 3420 -160 {lab=DUMP}
-C {sg13g2_pr/rppd.sym} 3480 -230 0 0 {name=RD4 w=10e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3480 -230 0 0 {name=RD4 w=10e-6 l=7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 3480 -200 3480 -160 {lab=DUMP}
-T {Four of 160 ohm, 40 ohm in
-all, so the 15 mA that the
-low states dump at their
-rated input drops 0.6 V.} 3300 -500 0 0 0.15 0.15 {}
+T {Four of 189 ohm, 47 ohm in
+all. The 15 mA that the low
+states dump at their rated
+input drops 0.7 V, so QD
+keeps its headroom.} 3300 -500 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3330 -130 0 0 {name=CD1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3330 -100 0 0 {name=l50 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 3390 -130 0 0 {name=CD2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
@@ -330,5 +334,12 @@ C {sg13g2_pr/cap_cmim.sym} 3570 -130 0 0 {name=CD5 model=cap_cmim w=75e-6 l=75e-
 C {lab_pin.sym} 3570 -100 0 0 {name=l54 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 3630 -130 0 0 {name=CD6 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3630 -100 0 0 {name=l55 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 3700 -130 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3700 -100 0 0 {name=l60 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 3690 -130 0 0 {name=CD7 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3690 -100 0 0 {name=l56 lab=GND}
+T {Seven of 8.4 pF (75 um, the
+MIM.g limit), 59 pF in all, the
+least that keeps DUMP's share of
+C2 30 dB below code 3's signal
+at fast_cold.} 3300 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3760 -130 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 3760 -100 0 0 {name=l60 lab=GND}

@@ -2,7 +2,7 @@
 
 This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load, and it reaches the noise match and the power match at the same source impedance. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
 
-The core (lna_core) is drawn in Magic from a Tcl script, and every figure below comes from its extracted netlist. The coils and the output match stay outside the drawn core.
+The core (lna_core) is drawn in Magic from a Tcl script. The common-base stage is now the gain-step array (cb_steer) with its level shifters, which is simulated on the schematic and not yet drawn, so the layout and the extracted figures of the Results section describe the core before it. The coils and the output match stay outside the drawn core.
 
 ```
  VCC ──(bond wire)──┬──────────────────────────────────────┐
@@ -11,9 +11,10 @@ The core (lna_core) is drawn in Magic from a Tcl script, and every figure below 
                     │
                     C2 ──── Cout ──── RFOUT (50 ohm)
    ┌──────────────── lna_core (drawn unit) ────────────────────┐
-   │ cascode       Q2 (7 x Nx=10) ── B2 ◄── cascode_bias        │ PMOS header, R1, R2, diode QD,
-   │               CX ◄── keeper and RH + CH (edge reservoir)   │ 12 pF bypass
-   │               Q1 (14 x Nx=10) ║ Cbe                        │
+   │ cb_steer      8 units ── B2, BOFF ◄── cascode_bias         │ PMOS header, R1, R2A + R2B,
+   │  DUMP ◄── RD + CD    ▲ SL, SD ◄── level_up ◄── U1..U7, VDD │ diode QD, 12 pF bypass
+   │               CX ◄── keeper and RH + CH (edge reservoir)   │
+   │ cascode       Q1 (14 x Nx=10) ║ Cbe                        │
    │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias_mirror ◄── IREF        │ 4 reference units, Rmatch, CL,
    │                              EN ── inverter ── ENB         │ CF + CF2, EN inverter, IREF pull-down
    └──────────────────────────── E1 ───────────────────────────┘
@@ -93,7 +94,7 @@ EN high turns the amplifier on. EN low drives ENB high through an HV CMOS invert
 
 B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. Q2's base-emitter capacitance would carry CX up with B2 and overstress Q1. A reservoir of 10 kohm (RH) in series with 3.0 pF (CH) from CX to GND takes that charge, and it carries no DC current. The largest VCE of any HBT over a rising and a falling EN edge is 1.17 V at 2.1 V.
 
-Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. The supply power counts the reference current at VCC.
+Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. VDD comes from its source through 1 ohm, and U1 to U7 are held low through 1 kohm each (a logic output's resistance) except in the gain-step benches. The supply power counts the reference current at VCC and the current of VDD.
 
 ## Ports
 
@@ -104,6 +105,8 @@ Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cp
 | EN | input | 0 to VCC, active high; low turns every current off |
 | IREF | input | 100 uA reference current sunk into the pin |
 | VCC | supply | 1.9 to 2.1 V |
+| VDD | supply | logic supply, 1.08 to 1.32 V |
+| U1 to U7 | input | unit controls from VDD's domain; Uk high sends unit k to DUMP |
 | GND | ground | substrate and the emitter return |
 
 lna_core's pins (IN, E1, C2, EN, IREF, VCC and GND) are labelled on metal in its top cell.
@@ -131,7 +134,7 @@ CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pend
 
 | path | contents |
 |---|---|
-| `xschem/` | the four leaf cells (cascode, bias_mirror, cascode_bias, output_match); `cascode_sch.py` writes `cascode.sch` |
+| `xschem/` | the six leaf cells (cascode, cb_steer, bias_mirror, cascode_bias, level_up, output_match) |
 | `netlist/` | the hand-written levels above: `lna_core.spice` and `lna.spice` |
 | `models/coil.spice` | the lumped coil with Q = 15 at 1.6 GHz |
 | `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`) and its bias section (`bias.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
