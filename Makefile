@@ -9,7 +9,7 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 LEAVES := cascode cb_steer bias_mirror cascode_bias level_up output_match
 CORE_LEAVES := cascode cb_steer bias_mirror cascode_bias level_up
 NETLIST := build/netlist
-BENCHES := sparam noise iip3 dc function edges reference_step
+BENCHES := sparam noise iip3 dc function edges reference_step steps noise_steps
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)

@@ -14,6 +14,20 @@ Rbond vbond vcc 0.1
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
+* logic supply through its series resistance
+Vdd vdd_drive 0 {vdd_logic}
+Rdd vdd_drive vdd 1
+
+* unit controls held at code 0, a logic low through 1 kohm each
+Vcode code_low 0 0
+Ru1 code_low u1 1k
+Ru2 code_low u2 1k
+Ru3 code_low u3 1k
+Ru4 code_low u4 1k
+Ru5 code_low u5 1k
+Ru6 code_low u6 1k
+Ru7 code_low u7 1k
+
 * reference current source with its output impedance
 Iref 0 iref 100u
 Rref iref 0 1meg
@@ -23,7 +37,7 @@ Cref iref 0 0.5p
 Vtone tone 0 dc 0 sin(0 {tone_peak} 1.60e9)
 Rsrc tone rfin 50
 Xpad rfin 0 cparasitic c=150f
-Xdut rfin rfout en iref vcc 0 lna
+Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
 Rload rfout 0 50
 
 .save v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1)

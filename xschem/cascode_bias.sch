@@ -89,9 +89,10 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=BD}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=GND}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=GND}
 T {Nx=2 at 0.1 mA runs the
-current density of Q2
-(about 50 uA an emitter),
-so its Vbe tracks Q2's.} 560 50 0 0 0.15 0.15 {}
+current density of the
+steering units (about 50 uA
+an emitter), so its Vbe
+tracks theirs.} 560 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CB1
 model=cap_cmim
 w=52e-6

@@ -70,7 +70,7 @@ The crossings of the specification's ranges (slow and cold at the high supply, f
 
 ## Behavioural model
 
-The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and the pad is its capacitance. scikit-rf cascades the pad with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
+The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 (the steering array at code 0) are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and the pad is its capacitance. scikit-rf cascades the pad with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
 
 The model bench (`python3 -m lna_model.bench`, the command bench `model` of signoff/lna.toml) runs the block simulations and the whole amplifier's S-parameters in one ngspice deck on the netlist that signoff gives it, which holds the extracted core, fits the model and prints its figures beside the transistors' S21. The model's S21 lies within 0.06 dB of the transistors' at every corner, and its fit error is 0.6 to 0.9% rms. It also estimates IIP3 from the cubic term of Q1's exponential, -10.6 dBm at tt against -9.08 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`.
 
@@ -95,6 +95,39 @@ EN high turns the amplifier on. EN low drives ENB high through an HV CMOS invert
 B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. Q2's base-emitter capacitance would carry CX up with B2 and overstress Q1. A reservoir of 10 kohm (RH) in series with 3.0 pF (CH) from CX to GND takes that charge, and it carries no DC current. The largest VCE of any HBT over a rising and a falling EN edge is 1.17 V at 2.1 V.
 
 Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. VDD comes from its source through 1 ohm, and U1 to U7 are held low through 1 kohm each (a logic output's resistance) except in the gain-step benches. The supply power counts the reference current at VCC and the current of VDD.
+
+## Gain step
+
+The common-base stage is an array of eight equal units (cb_steer), each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and all emitters share CX. Q1, its bias, Cbe and the input match do not change, so only the share of Q1's signal current that reaches the load changes with the code. DUMP is fed from VCC through 47 ohm of rppd and decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares.
+
+Every base of the array has its own 0.49 pF bypass and two HV PMOS switches, one to B2 and one to BOFF. BOFF is a tap on the divider 0.3 V below B2, which leaves an off unit's current far below 0.1% of an on unit's without reverse-biasing its base. Unit 0 has the same network with its switch to B2 held on. Each control Uk passes through its own level shifter (level_up), whose two outputs SLk and SDk drive the four switches of pair k, so QLk and QDk are never on together. A level shifter draws no static current except its weak pull (about 1 uA while Uk is high), which returns it to code 0 whenever VDD is absent.
+
+| code | U1 | U2, U3 | U4 to U7 | units to C2 | step (dB) |
+|---|---|---|---|---|---|
+| 0 | low | low | low | 8 | 0 |
+| 1 | low | low | high | 4 | -6.02 |
+| 2 | low | high | high | 2 | -12.04 |
+| 3 | high | high | high | 1 | -18.06 |
+
+The figures below come from the steps and noise_steps benches on the schematic (`--schematic`), without the layout, whose redrawing is pending. The step error is the largest |S21(code) - S21(code 0) + 6.02 dB x code| over codes 1 to 3, S11 is the worst over the codes at 1.6 GHz, and K and delta are the worst over the codes from 0.1 to 10 GHz. The isolation is how far DUMP's share of C2's voltage at code 3 lies below C2's own signal, from the transfer of a test current into DUMP.
+
+| figure | limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| S21 at code 0 (dB) | | 17.29 | 18.05 | 15.76 | 18.45 |
+| S21 at code 1 (dB) | | 10.96 | 11.69 | 9.57 | 11.89 |
+| S21 at code 2 (dB) | | 5.12 | 5.90 | 3.72 | 6.08 |
+| S21 at code 3 (dB) | | -0.76 | 0.06 | -2.18 | 0.24 |
+| largest step error (dB) | at most 1 | 0.32 | 0.34 | 0.17 | 0.54 |
+| worst S11 over the codes (dB) | at most -10 | -18.39 | -16.80 | -19.57 | -10.23 |
+| lowest K over the codes | above 1 | 9.31 | 8.72 | 10.72 | 8.26 |
+| largest delta over the codes | below 1 | 0.976 | 0.975 | 0.969 | 0.981 |
+| DUMP isolation at code 3 (dB) | at least 30 | 33.5 | 34.8 | 35.5 | 31.2 |
+| noise figure at code 0 (dB) | | 1.07 | 0.85 | 1.44 | 0.77 |
+| noise figure at code 1 (dB) | | 2.10 | 1.86 | 2.74 | 1.62 |
+| noise figure at code 2 (dB) | | 3.84 | 3.51 | 4.82 | 3.10 |
+| noise figure at code 3 (dB) | | 6.52 | 5.97 | 7.84 | 5.45 |
+
+Thirty fixed-seed mismatch samples at tt keep the largest step error between 0.14 and 0.56 dB, with a sigma of 0.31 dB on S21 at code 3. The noise figure rises in the low codes because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The rows of the specification hold at code 0, and the noise figures of the other codes are printed without a row. On the schematic at fast_cold, S11 at code 0 is -11.7 dB and the worst over the codes is -10.2 dB, because the schematic lacks the wiring between B1 and E1 that the extracted core adds to Cbe.
 
 ## Ports
 
