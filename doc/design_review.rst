@@ -206,3 +206,61 @@ of results.
      - The notes beside the devices give the simulated operating point. Q1
        runs at 3.25 mA with a VCE of 0.97 V at tt on the extracted core.
      - reading the schematics against dc at tt
+
+Gain-step plan
+--------------
+
+The plan of the gain step was reviewed by reading and hand calculation
+before the steering array was designed. Its cases are below. The runs named
+here are on the schematic netlists, because the array is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - high
+     - With one npn13G2 instance per common-base unit, code 3 follows unit
+       0's share of 8 devices with a 10% area sigma each, about 0.8 dB sigma,
+       so 30 samples almost never all pass the 1 dB step row.
+     - Every unit is 8 instances of Nx=1. Code 3 spreads by 0.31 dB sigma in
+       30 samples, and the largest step error is 0.56 dB.
+     - steps with 30 samples at tt (step_error_mismatch)
+   * - P2
+     - high
+     - A DUMP feed sized for the quiescent 2.9 mA drops 0.6 V at the 15 mA
+       that the low states dump at their rated input, so QD saturates below
+       code 0's own rating.
+     - The feed is 47 ohm of rppd, 0.7 V at 15 mA, with 59 pF of cap_cmim.
+       DUMP's share of C2 is 31.2 to 35.5 dB below code 3's signal.
+     - steps at every corner (dump_isolation_db); the large-signal sweep at
+       code 3 is not run yet
+   * - P3
+     - medium
+     - Seven 1.25 pF base bypasses moved between CX and B2 droop B2 by
+       0.38 V, and the common-base VCE reaches 1.47 V at slow_cold and 2.1 V.
+     - The off level is BOFF, 0.3 V below B2, and each base bypass is
+       0.49 pF. A transient through codes 0, 3, 0 and 3 at slow_cold and
+       2.1 V drooped B2 by 0.03 V, kept every VCE at or below 1.18 V and Q1's
+       at or above 0.92 V.
+     - a deck outside the project at slow_cold and 2.1 V; no bench yet
+   * - P4
+     - medium
+     - After a write of code 3, removing VDD leaves each latch in its state,
+       so the part stays at code 3 with VDD absent.
+     - An always-on weak HV PMOS pulls each latch's SL node to VCC, and both
+       switches of a pair take SL and its inverse. The same transient showed
+       every SL at VCC and DUMP back at VCC 3 us after VDD was removed.
+     - a deck outside the project at slow_cold and 2.1 V; no bench yet
+   * - P5
+     - medium
+     - Splitting Q1's current adds partition noise at C2, which raises the
+       noise figure of the low codes.
+     - The noise rows hold at code 0. Each code's noise figure is printed
+       from the transistors (2.10, 3.84 and 6.52 dB at codes 1 to 3 at tt).
+     - noise_steps at every corner
