@@ -31,7 +31,7 @@ DEVICES = [
     ("rppd_r2a", "rppd", {"w": "0.5u", "l": "5.67u", "b": 0}),
     ("rppd_r2b", "rppd", {"w": "0.5u", "l": "13.52u", "b": 0}),
     ("rppd_rh", "rppd", {"w": "0.5u", "l": "4.8u", "b": 0}),
-    ("rppd_rd", "rppd", {"w": "10u", "l": "6u", "b": 0}),
+    ("rppd_rd", "rppd", {"w": "10u", "l": "7u", "b": 0}),
     # RM is drawn as 15 of these in series, which LVS merges
     ("rppd_rm", "rppd", {"w": "0.5u", "l": "22.95u", "b": 0}),
 ]

@@ -140,18 +140,18 @@ core_place cmim_cbe -38.0 [expr {$middle - $cbe_side / 2.0}]
 core_place cmim57 -100.0 [expr {$middle + 12.0}]
 
 # B1 on topmetal1 from both top plates to the B1 bus
-core_rect metal6 -99.7 [expr {$middle + $cbe_side / 2.0 - 1.0}] -3.8 [expr {$middle + 13.0}]
+core_rect metal6 -50.0 [expr {$middle + $cbe_side / 2.0 - 1.0}] -3.8 [expr {$middle + 13.0}]
 core_vias {via5 via4 via3 via2} -6.0 [expr {$middle + 8.0}] -4.5 [expr {$middle + 11.0}]
 
 
-# CF2 beside the array, its top plate on the IREF bus and its bottom plate on the ring
-core_place cmim_cf2 -70.0 0.0
-core_rect metal6 -40.0 10.0 -8.0 14.0
-core_rect metal5 -10.6 10.1 -8.9 13.9
-core_rect metal4 -10.6 10.1 -8.9 13.9
-core_vias {via5 via4 via3} -10.5 10.5 -9.0 13.5
-core_rect metal5 -40.0 20.0 -14.9 24.0
-core_vias {via4 via3 via2 via1} -16.0 20.1 -15.0 23.9
+# CF2 at the left edge under Cdc, its top plate on the IREF bus and its bottom plate on the ring
+core_place cmim_cf2 -99.4 40.9
+core_rect metal6 -67.0 44.0 -8.0 48.0
+core_rect metal5 -10.6 44.4 -8.9 47.6
+core_rect metal4 -10.6 44.4 -8.9 47.6
+core_vias {via5 via4 via3} -10.5 44.5 -9.0 47.5
+core_rect metal5 -66.0 50.0 -14.9 53.0
+core_vias {via4 via3 via2 via1} -16.0 50.1 -15.0 52.9
 
 # bias section below the array, its pins facing a channel under the ring
 set bias_x -100.0
@@ -242,6 +242,11 @@ foreach x $dump_x {
 }
 core_rect via4 25.0 -33.75 30.0 -32.25
 
+# seventh piece at the left edge over the channel, its top plate bridged to the first
+core_place cmim75 -99.4 -35.9
+core_rect metal6 -25.0 -31.0 14.0 -27.0
+core_rect via4 -60.0 -33.75 -55.0 -32.25
+
 # DUMP's top plates up to the DUMP bus
 lassign $steer::dump_bus bus_left bus_right
 set dump_left [expr {$steer_x + $bus_left}]
@@ -252,16 +257,16 @@ core_rect metal4 [expr {$dump_left - 0.2}] 2.8 [expr {$dump_right + 0.2}] 5.0
 core_vias {via5 via4 via3} $dump_left 2.9 $dump_right 4.9
 
 # DUMP's feed, four rppd in parallel from the VCC strap to the DUMP bus
-set feed_y -8.0
+set feed_y -9.0
 set feed_x {70.0 82.0 94.0 106.0}
 core_rect metal3 $dump_left -1.6 $dump_right 2.9
 core_rect via2 $dump_left -1.6 $dump_right -0.6
 core_rect metal2 $dump_left -1.6 [expr {[lindex $feed_x end] + 10.0}] -0.6
 foreach x $feed_x {
     core_place rppd_rd $x $feed_y
-    core_rect metal1 [expr {$x + 0.02}] [expr {$feed_y + 6.13}] [expr {$x + 9.98}] [expr {$feed_y + 7.0}]
-    core_rect via1 [expr {$x + 0.5}] [expr {$feed_y + 6.3}] [expr {$x + 9.5}] [expr {$feed_y + 6.9}]
-    core_rect metal2 [expr {$x + 0.02}] [expr {$feed_y + 6.2}] [expr {$x + 9.98}] -0.6
+    core_rect metal1 [expr {$x + 0.02}] [expr {$feed_y + 7.13}] [expr {$x + 9.98}] [expr {$feed_y + 8.0}]
+    core_rect via1 [expr {$x + 0.5}] [expr {$feed_y + 7.3}] [expr {$x + 9.5}] [expr {$feed_y + 7.9}]
+    core_rect metal2 [expr {$x + 0.02}] [expr {$feed_y + 7.2}] [expr {$x + 9.98}] -0.6
     core_rect metal1 [expr {$x + 0.02}] [expr {$feed_y - 1.0}] [expr {$x + 9.98}] [expr {$feed_y - 0.13}]
     core_rect via1 [expr {$x + 0.5}] [expr {$feed_y - 0.9}] [expr {$x + 9.5}] [expr {$feed_y - 0.3}]
     core_rect metal2 [expr {$x + 3.0}] -24.75 [expr {$x + 7.0}] [expr {$feed_y - 0.2}]

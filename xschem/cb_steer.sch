@@ -35,16 +35,6 @@ N 820 -160 3760 -160 {lab=DUMP}
 N -100 100 3220 100 {lab=CX}
 N -100 300 3240 300 {lab=B2}
 N -100 450 3240 450 {lab=BOFF}
-T {Wire loads of the long buses} -100 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -40 -70 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} -40 -40 0 0 {name=l1 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} -40 130 0 0 {name=CW2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} -40 160 0 0 {name=l2 lab=GND}
-T {Estimated loads of the C2
-and CX buses, which run the
-length of the array; DUMP's
-is CW3. Drop them once the
-array is extracted.} -100 -260 0 0 0.15 0.15 {}
 T {Unit 0} 160 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QL0[7:0] model=npn13G2 spiceprefix=X Nx=1}
 N 220 -30 220 -100 {lab=C2}
@@ -341,5 +331,3 @@ MIM.g limit), 59 pF in all, the
 least that keeps DUMP's share of
 C2 30 dB below code 3's signal
 at fast_cold.} 3300 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3760 -130 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3760 -100 0 0 {name=l60 lab=GND}
