@@ -270,3 +270,17 @@ With RSTN low from the start of the run, the flops in d_cosim stayed
 unknown and the output bridges drove U1 to U7 at half of VDD. Icarus sees
 no falling edge in a level that is low from time 0. The write-port sources
 now pulse RSTN low from 10 ns to 100 ns.
+
+Common-base units lagging Q1 on a supply ramp
+---------------------------------------------
+
+With the steering array in place of Q2, a 100 ns supply ramp to 2.1 V with
+EN tied high gave the common-base devices a peak VCE of 1.29 V at
+fast_cold, 1.42 V at slow_cold, 1.47 V at tt and 1.80 V at slow_hot. Every
+unit base, unit 0 included, charges from B2 through a PMOS switch whose
+gate drive is only B2 itself, so the bases stay near ground until B2 passes
+the threshold and then trail it by tens of nanoseconds. Q1 comes up with
+the reference and pulls CX down to the trailing bases while C2 is already
+at VCC. Switches six times wider still reached 1.28 V at tt. CF on the
+reference node was raised from 2.4 pF to 9.6 pF, which holds Q1 off until
+the bases are up, and the peak fell to 1.12 to 1.18 V at the four corners.

@@ -94,15 +94,18 @@ the base-current drop,
 its sensitivity to beta.} 1160 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CF
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=80e-6
+l=80e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l23 lab=IREF}
 C {lab_pin.sym} 1400 30 0 1 {name=l24 lab=GND}
-T {2.4 pF, with CF2 the
+T {9.6 pF, with CF2 the
 dominant pole of the
-reference loop.} 1360 50 0 0 0.15 0.15 {}
+reference loop. It holds
+Q1 off on a 100 ns supply
+ramp until the switched
+common-base bases are up.} 1360 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CF2
 model=cap_cmim
 w=33e-6
@@ -112,14 +115,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l47 lab=IREF}
 C {lab_pin.sym} 1600 30 0 1 {name=l48 lab=GND}
 T {1.6 pF. CF and CF2 give
-4.0 pF, eight times the
-pin's 0.5 pF. On the
-extracted core the step
-overshoot of the reference
-node is 20% at most
-(fast_cold) and the turn-on
-0.14 to 0.19 us. CF2 is
-drawn apart from CF, beside
+11.2 pF. CF2 is drawn
+apart from CF, beside
 the HBT array.} 1560 50 0 0 0.15 0.15 {}
 T {Enable inverter and reference short} 0 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP
