@@ -2,8 +2,8 @@
 
 namespace eval bias {
     # place the device row and routing channel
-    variable device_y 56.0
-    variable channel_y 81.0
+    variable device_y 73.0
+    variable channel_y 98.0
     variable right_x 111.1
 
     # stack the metal3 tracks, bottom to top, as net and height
@@ -170,22 +170,25 @@ proc draw_bias {} {
     snap internal
     set y $bias::device_y
 
-    # place CF and CL below the device row
-    bias::getcell_at cmim40 0.6 0.6
-    bias::getcell_at cmim_cl 50.6 2.6
+    # place CF and CFB below the device row, CL above CF
+    bias::getcell_at cmim_cf 0.6 0.6
+    bias::getcell_at cmim_cf 58.97 0.6
+    bias::getcell_at cmim_cl 20.6 60.0
 
     # join the IREF top plates and take them up to the track
-    bias::rect metal6 38.0 4.0 52.0 8.0
+    bias::rect metal6 56.0 20.0 60.0 30.0
+    bias::rect metal6 21.0 56.0 28.0 61.0
     bias::rect metal6 54.5 6.0 57.5 [expr {[lindex [bias::track IREF] 0] - 4.5}]
-    bias::rect metal6 50.0 6.0 57.5 9.0
     bias::drop_topmetal1 IREF 54.5 57.5
 
-    # take the GND bottom plate and the BREF bottom plate to their tracks
-    bias::rect metal5 8.0 40.0 12.0 [expr {[lindex [bias::track GND] 0] - 1.0}]
+    # join the GND bottom plates and take them to the track
+    bias::rect metal5 57.5 10.0 58.6 20.0
+    bias::rect metal5 8.0 56.0 12.0 [expr {[lindex [bias::track GND] 0] - 1.0}]
     bias::drop_metal5 GND 8.0 12.0
-    bias::rect metal5 59.0 3.0 62.0 [expr {[lindex [bias::track BREF] 0] - 1.0}]
-    bias::rect metal5 58.0 3.0 62.0 6.0
-    bias::drop_metal5 BREF 59.0 62.0
+
+    # take CL's BREF bottom plate to its track
+    bias::rect metal5 24.0 65.0 27.0 [expr {[lindex [bias::track BREF] 0] - 1.0}]
+    bias::drop_metal5 BREF 24.0 27.0
 
     # draw RM as 15 series segments of 22.95 um, joined at the top and bottom in turn
     # LVS merges them into 344.25 um against the schematic's 344.3 um.

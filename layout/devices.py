@@ -21,7 +21,7 @@ DEVICES = [
     ("cmim_cl", "cmim", {"w": "8u", "l": "8u"}),
     ("cmim18", "cmim", {"w": "18u", "l": "18u"}),
     ("cmim_cf2", "cmim", {"w": "33u", "l": "33u"}),
-    ("cmim40", "cmim", {"w": "40u", "l": "40u"}),
+    ("cmim_cf", "cmim", {"w": "56.57u", "l": "56.57u"}),
     ("cmim37", "cmim", {"w": "36.8u", "l": "36.8u"}),
     ("cmim75", "cmim", {"w": "75u", "l": "75u"}),
     ("cmim_chl", "cmim", {"w": "30.2u", "l": "30.2u"}),

@@ -224,7 +224,7 @@ core_vias {via3 via2 via1} -16.0 -8.0 -14.0 -7.0
 
 # DUMP decoupling under the steering section, six pieces in two rows of three
 # Their bottom plates lie over the channel, where they drop onto the GND strap.
-set dump_x {13.1 90.2 167.3}
+set dump_x {16.4 93.5 170.6}
 set dump_y {-73.6 -150.7}
 set dump_side 75.0
 foreach y $dump_y {
@@ -244,7 +244,7 @@ core_rect via4 25.0 -33.75 30.0 -32.25
 
 # seventh piece at the left edge over the channel, its top plate bridged to the first
 core_place cmim75 -99.4 -35.9
-core_rect metal6 -25.0 -31.0 14.0 -27.0
+core_rect metal6 -25.0 -31.0 17.3 -27.0
 core_rect via4 -60.0 -33.75 -55.0 -32.25
 
 # DUMP's top plates up to the DUMP bus
