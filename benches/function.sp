@@ -19,9 +19,9 @@ Iref 0 iref 100u
 Rref iref 0 1meg
 Cref iref 0 0.5p
 
-* write port at 25 MHz: code 3 on the rising edge of SEN at 5.3 us, code 0 at 6.4 us
-* Each code is held for 1.1 us, so a settling time of up to 1 us can still be
-* read before the next write.
+* write port at 25 MHz: code 3 on the rising edge of SEN at 5.3 us, code 0 at 5.7 us
+* Each code is held for 0.4 us, which is more than ten times the settling of
+* the gain-change bench. A code that settles later fails its reading.
 .include $ROOT/benches/write_port.inc
 
 * control logic in Icarus between bridges
@@ -64,7 +64,7 @@ set wr_vecnames
 set wr_singlescale
 option method=gear
 
-tran 10p 7.5u 0 1n
+tran 10p 6.1u 0 1n
 let i_vcc = -i(Vsup)
 wrdata function.dat i_vcc v(rfout) v(sen)
 .endc

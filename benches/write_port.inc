@@ -1,9 +1,9 @@
 * write-port sources of the function bench, written by benches/write_port.py
 Vrstn rstn_drive 0 pwl(0n {vdd_logic} 10n {vdd_logic} 11n 0 100n 0 101n {vdd_logic})
 Rrstn rstn_drive rstn 100
-Vsen sen_drive 0 pwl(0n {vdd_logic} 4600n {vdd_logic} 4601n 0 5300n 0 5301n {vdd_logic} 5900n {vdd_logic} 5901n 0 6400n 0 6401n {vdd_logic})
+Vsen sen_drive 0 pwl(0n {vdd_logic} 4900n {vdd_logic} 4901n 0 5300n 0 5301n {vdd_logic} 5350n {vdd_logic} 5351n 0 5700n 0 5701n {vdd_logic})
 Rsen sen_drive sen 100
-Vsclk sclk_drive 0 pwl(0n 0 4620n 0 4621n {vdd_logic} 4640n {vdd_logic} 4641n 0 4660n 0 4661n {vdd_logic} 4680n {vdd_logic} 4681n 0 4700n 0 4701n {vdd_logic} 4720n {vdd_logic} 4721n 0 4740n 0 4741n {vdd_logic} 4760n {vdd_logic} 4761n 0 4780n 0 4781n {vdd_logic} 4800n {vdd_logic} 4801n 0 4820n 0 4821n {vdd_logic} 4840n {vdd_logic} 4841n 0 4860n 0 4861n {vdd_logic} 4880n {vdd_logic} 4881n 0 4900n 0 4901n {vdd_logic} 4920n {vdd_logic} 4921n 0 5920n 0 5921n {vdd_logic} 5940n {vdd_logic} 5941n 0 5960n 0 5961n {vdd_logic} 5980n {vdd_logic} 5981n 0 6000n 0 6001n {vdd_logic} 6020n {vdd_logic} 6021n 0 6040n 0 6041n {vdd_logic} 6060n {vdd_logic} 6061n 0 6080n 0 6081n {vdd_logic} 6100n {vdd_logic} 6101n 0 6120n 0 6121n {vdd_logic} 6140n {vdd_logic} 6141n 0 6160n 0 6161n {vdd_logic} 6180n {vdd_logic} 6181n 0 6200n 0 6201n {vdd_logic} 6220n {vdd_logic} 6221n 0)
+Vsclk sclk_drive 0 pwl(0n 0 4920n 0 4921n {vdd_logic} 4940n {vdd_logic} 4941n 0 4960n 0 4961n {vdd_logic} 4980n {vdd_logic} 4981n 0 5000n 0 5001n {vdd_logic} 5020n {vdd_logic} 5021n 0 5040n 0 5041n {vdd_logic} 5060n {vdd_logic} 5061n 0 5080n 0 5081n {vdd_logic} 5100n {vdd_logic} 5101n 0 5120n 0 5121n {vdd_logic} 5140n {vdd_logic} 5141n 0 5160n 0 5161n {vdd_logic} 5180n {vdd_logic} 5181n 0 5200n 0 5201n {vdd_logic} 5220n {vdd_logic} 5221n 0 5370n 0 5371n {vdd_logic} 5390n {vdd_logic} 5391n 0 5410n 0 5411n {vdd_logic} 5430n {vdd_logic} 5431n 0 5450n 0 5451n {vdd_logic} 5470n {vdd_logic} 5471n 0 5490n 0 5491n {vdd_logic} 5510n {vdd_logic} 5511n 0 5530n 0 5531n {vdd_logic} 5550n {vdd_logic} 5551n 0 5570n 0 5571n {vdd_logic} 5590n {vdd_logic} 5591n 0 5610n 0 5611n {vdd_logic} 5630n {vdd_logic} 5631n 0 5650n 0 5651n {vdd_logic} 5670n {vdd_logic} 5671n 0)
 Rsclk sclk_drive sclk 100
-Vsdata sdata_drive 0 pwl(0n 0 4720n 0 4721n {vdd_logic} 4760n {vdd_logic} 4761n 0 4840n 0 4841n {vdd_logic} 5900n {vdd_logic} 5901n 0 6020n 0 6021n {vdd_logic} 6060n {vdd_logic} 6061n 0)
+Vsdata sdata_drive 0 pwl(0n 0 5020n 0 5021n {vdd_logic} 5060n {vdd_logic} 5061n 0 5140n 0 5141n {vdd_logic} 5350n {vdd_logic} 5351n 0 5470n 0 5471n {vdd_logic} 5510n {vdd_logic} 5511n 0)
 Rsdata sdata_drive sdata 100
