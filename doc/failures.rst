@@ -299,3 +299,28 @@ the reference and pulls CX down to the trailing bases while C2 is already
 at VCC. Switches six times wider still reached 1.28 V at tt. CF on the
 reference node was raised from 2.4 pF to 9.6 pF, which holds Q1 off until
 the bases are up, and the peak fell to 1.12 to 1.18 V at the four corners.
+
+Cascode node held at ground on a supply ramp
+--------------------------------------------
+
+A supply ramp from 0 to 2.1 V in 100 ns with EN tied high put Q2's VCE at
+1.46 to 1.72 V over the corners on the schematic. C2 followed VCC through
+LL, and the header only conducted above about 1.1 V, so B2 and Q1 came up
+late while the 3.0 pF reservoir from CX to GND held CX near ground. The
+reservoir was split into 1.35 pF to GND (CHL) and 1.65 pF to VCC (CHU), so
+that CX follows about half of VCC on a ramp and is still held on an EN edge,
+where VCC stands still. Three attempts came before it. An equal split with
+RH at 10 kohm met the 100 ns ramp but reached 1.43 to 1.58 V on a 10 ns
+ramp, because CX lagged HOLD through RH. Lowering RH to 2.5 kohm fixed that.
+A 2:1 split (2.0 pF to VCC) overshot the other way, with CX near 0.6 VCC
+and Q1 at 1.29 to 1.32 V. The split must exceed an even one by about CX's
+own capacitance to ground, and no more.
+
+IREF shorted to B1 by a TopMetal1 strap
+---------------------------------------
+
+When CF2 moved to the core's left edge under Cdc to make room for DUMP's
+seventh piece, LVS found IREF and B1 merged. The TopMetal1 strap that joins
+Cdc's and Cbe's top plates to the B1 bus ran the full width of the left
+edge and crossed CF2's top plate. The strap now starts at Cdc's right part,
+clear of CF2.
