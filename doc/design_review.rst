@@ -207,12 +207,91 @@ of results.
        runs at 3.25 mA with a VCE of 0.97 V at tt on the extracted core.
      - reading the schematics against dc at tt
 
+Drawn core
+----------
+
+The drawn core, the model and the datasheet were reviewed after they landed,
+with CI run on a clean clone and cases of the review's own on the extracted
+core. Its cases are below. J, L and M are carried by the next stage of the
+work and have no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - I
+     - medium
+     - A supply that ramps from 0 to 2.1 V in 100 ns with EN tied to it
+       overstresses the cascode device: C2 follows VCC through LL while the
+       edge reservoir holds CX low.
+     - The reservoir is split, 1.35 pF to GND and 1.65 pF to VCC behind
+       2.5 kohm, so CX follows about half of VCC on a ramp. With the
+       steering array the reference filter was raised to 9.6 pF, which holds
+       Q1 off until the units' bases are up. The largest VCE over the ramp
+       is 1.17 to 1.23 V at the four corners.
+     - powerup at every corner (vce_powerup_max_v, the project's row
+       vce_powerup)
+   * - J
+     - low
+     - S21 peaks below the band, and the part rejects little of its own.
+     - Not fixed yet. The output match is to be re-centred with the gain
+       states' sweeps.
+     - listed in signoff/pending (band_centre)
+   * - K
+     - low
+     - `signoff run signoff/lna.toml` typed in a fresh shell after `make`
+       failed, because the model bench's python3 found no scikit-rf.
+     - Every script of the configurations runs through bin/venv-python,
+       which starts the Python of build/venv and stops with a message that
+       names `make` when it is missing. `make` builds the environment.
+     - tests/test_venv_python.py; the model bench from a shell with no
+       project PATH
+   * - L
+     - medium
+     - The input rating holds the peak VCE to 1.6 V but gives no
+       collector-base figure against the kit's vbc_max of 5.1 V.
+     - Not recorded yet. It goes with the large-signal sweeps of the gain
+       states.
+     - listed in signoff/pending (gain_step_sweeps)
+   * - M
+     - low
+     - EN is specified from 0 to VCC, and nothing says where its threshold
+       lies for a 1.2 V driver.
+     - Not recorded yet. It goes with the same sweeps.
+     - listed in signoff/pending (gain_step_sweeps)
+   * - N
+     - low
+     - The core was 68,936 um2 with large empty areas, most of it
+       capacitance.
+     - The core was redrawn with the steering array, and its capacitors
+       were placed over the devices: the unit bypasses and the CX reservoir
+       over the array, the B2 bypass over the unit controls, and DUMP's
+       decoupling over the straps of the bias section. The core is now
+       101,415 um2, of which DUMP's 59 pF takes 39,375 um2 of cap_cmim,
+       which the gain step's isolation needs.
+     - lna_core.area_um2 from signoff run signoff/lna_core.toml
+   * - O
+     - low
+     - The xschem leaves connected every device by labels, and a Python
+       writer typed out the cascode.
+     - The cascode is drawn with wires, with Q1 as the instance array
+       Q1[13:0], and the writer is gone. The new leaves cb_steer and level_up
+       are drawn with wires and instance arrays. bias_mirror, cascode_bias
+       and output_match still connect by labels.
+     - reading the schematics; the netlist of cascode lists XQ1[13] to
+       XQ1[0]
+
 Gain-step plan
 --------------
 
 The plan of the gain step was reviewed by reading and hand calculation
-before the steering array was designed. Its cases are below. The runs named
-here are on the schematic netlists, because the array is not drawn yet.
+before the steering array was designed. Its cases are below, with the runs
+of signoff/lna.toml on the extracted core that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +307,8 @@ here are on the schematic netlists, because the array is not drawn yet.
      - With one npn13G2 instance per common-base unit, code 3 follows unit
        0's share of 8 devices with a 10% area sigma each, about 0.8 dB sigma,
        so 30 samples almost never all pass the 1 dB step row.
-     - Every unit is 8 instances of Nx=1. Code 3 spreads by 0.31 dB sigma in
-       30 samples, and the largest step error is 0.56 dB.
+     - Every unit is 8 instances of Nx=1. In 30 samples on the extracted
+       core the largest step error is 0.65 dB.
      - steps with 30 samples at tt (step_error_mismatch)
    * - P2
      - high
@@ -237,7 +316,8 @@ here are on the schematic netlists, because the array is not drawn yet.
        that the low states dump at their rated input, so QD saturates below
        code 0's own rating.
      - The feed is 47 ohm of rppd, 0.7 V at 15 mA, with 59 pF of cap_cmim.
-       DUMP's share of C2 is 31.2 to 35.5 dB below code 3's signal.
+       DUMP's share of C2 is 31.9 to 36.2 dB below code 3's signal on the
+       extracted core.
      - steps at every corner (dump_isolation_db); the large-signal sweep at
        code 3 is not run yet
    * - P3
@@ -245,22 +325,25 @@ here are on the schematic netlists, because the array is not drawn yet.
      - Seven 1.25 pF base bypasses moved between CX and B2 droop B2 by
        0.38 V, and the common-base VCE reaches 1.47 V at slow_cold and 2.1 V.
      - The off level is BOFF, 0.3 V below B2, and each base bypass is
-       0.49 pF. A transient through codes 0, 3, 0 and 3 at slow_cold and
-       2.1 V drooped B2 by 0.03 V, kept every VCE at or below 1.18 V and Q1's
-       at or above 0.92 V.
-     - a deck outside the project at slow_cold and 2.1 V; no bench yet
+       0.49 pF. Through codes 0, 3 and 0 at 2.1 V every VCE stays at or
+       below 1.20 V, and at 1.9 V Q1's stays at or above 0.76 V.
+     - gain_change at every corner (vce_gain_change_max_v, the project's
+       row vce_gain_change; vce_q1_min_1v9_v)
    * - P4
      - medium
      - After a write of code 3, removing VDD leaves each latch in its state,
        so the part stays at code 3 with VDD absent.
      - An always-on weak HV PMOS pulls each latch's SL node to VCC, and both
-       switches of a pair take SL and its inverse. The same transient showed
-       every SL at VCC and DUMP back at VCC 3 us after VDD was removed.
-     - a deck outside the project at slow_cold and 2.1 V; no bench yet
+       switches of a pair take SL and its inverse. After a write of code 3
+       and the removal of VDD, S21 is within 0.002 dB of code 0's.
+     - vdd_loss at every corner (vdd_loss_step_db, the project's row
+       vdd_loss)
    * - P5
      - medium
      - Splitting Q1's current adds partition noise at C2, which raises the
        noise figure of the low codes.
      - The noise rows hold at code 0. Each code's noise figure is printed
-       from the transistors (2.10, 3.84 and 6.52 dB at codes 1 to 3 at tt).
+       from the transistors (2.18, 3.97 and 6.70 dB at codes 1 to 3 at tt on
+       the extracted core), and the stretch row nf_code3 prints code 3. The
+       model of the states is not built yet.
      - noise_steps at every corner
