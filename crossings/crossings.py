@@ -27,6 +27,9 @@ def read_config(path):
     rows = config.get("spec", [])
     if not corners or not rows:
         raise CrossingError(f"{path}: no [[corner]] or no [[spec]] entries")
+    for corner in corners:
+        if "vdd_logic" not in corner.get("params", {}):
+            raise CrossingError(f"{path}: corner {corner['name']} has no vdd_logic")
     for row in rows:
         if "min" not in row and "max" not in row:
             raise CrossingError(f"{path}: row {row['name']} has no limit")
@@ -174,7 +177,7 @@ def write_rst(path, config_path, corners, rows, cells, netlists, problems):
     ]
 
     # describe the corners
-    header = ["crossing", "MOS", "HBT", "resistors", "capacitors", "supply (V)", "temperature (C)"]
+    header = ["crossing", "MOS", "HBT", "resistors", "capacitors", "supply (V)", "logic supply (V)", "temperature (C)"]
     lines = [
         [
             corner["name"],
@@ -183,11 +186,12 @@ def write_rst(path, config_path, corners, rows, cells, netlists, problems):
             corner.get("res", "typical"),
             corner.get("cap", "typical"),
             f"{corner['vdd']:g}",
+            f"{corner['params']['vdd_logic']:g}",
             f"{corner['temp']:g}",
         ]
         for corner in corners
     ]
-    out += list_table(header, lines, [4, 1, 1, 1, 1, 1, 1])
+    out += list_table(header, lines, [4, 1, 1, 1, 1, 1, 1, 1])
 
     # tabulate every row at every crossing
     out += [

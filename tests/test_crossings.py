@@ -20,6 +20,7 @@ process = "ss"
 vdd = 2.1
 temp = -40
 hbt = "wcs"
+params = {vdd_logic = 1.08}
 
 [[corner]]
 name = "hot"
@@ -27,6 +28,7 @@ process = "ff"
 vdd = 1.9
 temp = 85
 res = "bcs"
+params = {vdd_logic = 1.32}
 
 [[cell]]
 name = "lna_core"
@@ -151,6 +153,26 @@ def test_table_says_generated_and_lists_the_miss(tmp_path):
     assert "- gain missed at hot: 11.5" in text
     assert "edge (at 2.1 V)" in text
     assert "standby, printed only" in text
+
+
+def test_corner_table_gives_the_logic_supply(tmp_path):
+    print("the logic supply of each crossing in the corner table")
+    write_all(tmp_path / "runs")
+    _, output = run(tmp_path)
+    lines = output.read_text().split("Results")[0].splitlines()
+    assert "     - logic supply (V)" in lines
+    cold = lines.index("   * - cold")
+    hot = lines.index("   * - hot")
+    assert lines[cold + 6] == "     - 1.08"
+    assert lines[hot + 6] == "     - 1.32"
+
+
+def test_corner_without_logic_supply_fails(tmp_path):
+    print("a crossing with no vdd_logic")
+    config = tmp_path / "lna.toml"
+    config.write_text(CONFIG.replace("params = {vdd_logic = 1.32}\n", ""))
+    with pytest.raises(crossings.CrossingError, match="corner hot has no vdd_logic"):
+        crossings.read_config(config)
 
 
 def test_all_met_passes(tmp_path):
