@@ -11,6 +11,15 @@ the rest. At typical it gives 17.4 dB of gain with a noise figure of
 1.09 dB from 6.9 mW at 2.0 V. EN turns every current off, and the part
 then draws under 0.12 uA.
 
+.. note::
+
+   Every figure of this datasheet was measured on the core as it was drawn
+   before the gain step, with a cascode device of seven Nx=10 units in place
+   of the steering array, a core of 68,936 um2 and no control logic. The
+   README gives the figures of the core as it is now drawn, in every gain
+   state. This datasheet will be brought up to the present core with the
+   gain states, the control port and the sweeps of the low states.
+
 The drawn unit is lna_core, 68,936 um2, which holds the cascode with Cbe
 and the input DC block, the bias mirror with the enable logic, and the
 cascode base bias. The three coils (Lb, Le and the load coil LL) and the

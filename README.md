@@ -97,7 +97,7 @@ The benches print more figures than the rows judge. These come from the same run
 
 Ropt is held within 10% of 50 ohm at typical, where it is 48.9 ohm. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks. The gain change is read at 2.1 V, and the level shifters flip at slow_cold there with VDD at 1.08 V. S22 has fallen from -19.5 dB to -13.9 dB at tt, because the steering array's longer C2 bus loads the output match, which has not been re-centred.
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted core, and doc/crossings.rst, which that target writes, holds the figures.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted core, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
 
 `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the three rows of the logic's OpenROAD flow have no bench yet. They stand in `signoff/pending`, which CI prints, with the parts of the gain step that are not built yet. Five faults are planted by signoff in copies of the project, in six entries, and every one is caught. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21. Cbe left out of the cascode, in schematic and layout alike, is caught by S11 on the transistors and by the model's S11. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS.
 
