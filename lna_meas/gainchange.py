@@ -3,8 +3,6 @@
 import math
 import sys
 
-import numpy as np
-
 from lna_meas import MeasurementError, cli, gainstep, waveform, wrdata
 
 DATA_FILE = "gain_change.dat"
@@ -12,21 +10,6 @@ OUTPUT = "v(rfout)"
 CONTROL = "v(code)"
 WINDOW = 20e-9
 STEADY_DB = 0.1
-
-
-def crossings(time, level, label):
-    """Return the times and directions (+1, -1) at which level crosses half its highest value."""
-    highest = level.max()
-    if highest <= 0.0:
-        raise MeasurementError(f"{label} never rises above 0 V")
-    threshold = 0.5 * highest
-    above = level > threshold
-    starts = np.flatnonzero(above[:-1] != above[1:])
-
-    # interpolate each crossing
-    fraction = (threshold - level[starts]) / (level[starts + 1] - level[starts])
-    times = time[starts] + fraction * (time[starts + 1] - time[starts])
-    return times, np.where(above[starts + 1], 1, -1)
 
 
 def gain_before(time, output, stop, arguments, label):
@@ -46,15 +29,6 @@ def whole_window(frequency):
     if periods < 1:
         raise MeasurementError(f"no whole period of {frequency:.6g} Hz in {WINDOW:g} s")
     return periods / frequency
-
-
-def envelope_db(time, output, start, arguments, label):
-    """Return the envelope's centre times and its gain in dB from start to the end."""
-    centres, amplitude = gainstep.envelope(time, output, arguments.f0, start, time[-1], label)
-    if (amplitude <= 0.0).any():
-        raise MeasurementError(f"{label}: the tone vanishes from the output")
-    gain = 20.0 * np.log10(amplitude / math.sqrt(2.0 * arguments.rload * 1e-3))
-    return centres, gain - arguments.pin_dbm
 
 
 def steady_gain(time, output, stop, arguments, label):
@@ -85,7 +59,7 @@ def measure(folder, arguments):
     _, control = waveform.signal(table, CONTROL)
 
     # find the two changes, up to code 3 and back to code 0
-    edges, directions = crossings(time, control, f"{DATA_FILE}: unit controls")
+    edges, directions = gainstep.crossings(time, control, f"{DATA_FILE}: unit controls")
     if list(directions) != [1, -1]:
         table.fail(f"expected one rise and one fall of the unit controls, found {len(edges)} edges")
     up, down = edges
@@ -96,7 +70,9 @@ def measure(folder, arguments):
     code0 = steady_gain(time, output, time[-1], arguments, f"{DATA_FILE}: code 0")
 
     # settle the envelope after each change
-    centres, gain = envelope_db(time, output, time[0], arguments, DATA_FILE)
+    centres, gain = gainstep.envelope_db(
+        time, output, arguments.f0, time[0], time[-1], arguments.rload, arguments.pin_dbm, DATA_FILE
+    )
     settle3 = settle_after(centres, gain, up, down, code3, arguments, f"{DATA_FILE}: code 3")
     settle0 = settle_after(centres, gain, down, time[-1], code0, arguments, f"{DATA_FILE}: code 0")
     return {

@@ -11,18 +11,25 @@ from lna_meas import MeasurementError, waveform
 ENVELOPE_PERIODS = 8
 
 
-def rising_edges(time, level, label):
-    """Return the times at which level rises through half its highest value."""
+def crossings(time, level, label):
+    """Return the times and directions (+1, -1) at which level crosses half its highest value."""
     highest = level.max()
     if highest <= 0.0:
         raise MeasurementError(f"{label} never rises above 0 V")
     threshold = 0.5 * highest
     above = level > threshold
-    starts = np.flatnonzero(~above[:-1] & above[1:])
+    starts = np.flatnonzero(above[:-1] != above[1:])
 
     # interpolate each crossing
     fraction = (threshold - level[starts]) / (level[starts + 1] - level[starts])
-    return time[starts] + fraction * (time[starts + 1] - time[starts])
+    times = time[starts] + fraction * (time[starts + 1] - time[starts])
+    return times, np.where(above[starts + 1], 1, -1)
+
+
+def rising_edges(time, level, label):
+    """Return the times at which level rises through half its highest value."""
+    times, directions = crossings(time, level, label)
+    return times[directions == 1]
 
 
 def envelope(time, values, frequency, start, stop, label):
@@ -53,6 +60,15 @@ def envelope(time, values, frequency, start, stop, label):
     average = (total[width:] - total[:-width]) / width
     centres = grid[: len(average)] + 0.5 * (width - 1) / (frequency * per_period)
     return centres, 2.0 * np.abs(average)
+
+
+def envelope_db(time, values, frequency, start, stop, rload, pin_dbm, label):
+    """Return the envelope's centre times and the gain in dB of a tone of pin_dbm into rload."""
+    centres, amplitude = envelope(time, values, frequency, start, stop, label)
+    if (amplitude <= 0.0).any():
+        raise MeasurementError(f"{label}: the tone vanishes from the output")
+    gain = 20.0 * np.log10(amplitude / math.sqrt(2.0 * rload * 1e-3))
+    return centres, gain - pin_dbm
 
 
 def settling(centres, gain_db, edge, final_db, band_db, label):
@@ -100,10 +116,9 @@ def steps(time, output, sen, codes, tone_start, arguments, label):
         finals.append(waveform.dbm(phasor, arguments.rload, f"{label}: code {code}") - pin)
 
     # settling of the envelope after each edge
-    centres, amplitude = envelope(time, output, arguments.f0, tone_start, time[-1], label)
-    if (amplitude <= 0.0).any():
-        raise MeasurementError(f"{label}: the tone vanishes from the output")
-    gain = 20.0 * np.log10(amplitude / math.sqrt(2.0 * arguments.rload * 1e-3)) - pin
+    centres, gain = envelope_db(
+        time, output, arguments.f0, tone_start, time[-1], arguments.rload, pin, label
+    )
     figures = {}
     for code, edge, stop, final in zip(codes, edges, stops, finals):
         inside = centres <= stop

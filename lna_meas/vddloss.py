@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from lna_meas import MeasurementError, cli, gainchange, waveform, wrdata
+from lna_meas import MeasurementError, cli, gainchange, gainstep, waveform, wrdata
 
 DATA_FILE = "vdd_loss.dat"
 OUTPUT = "v(rfout)"
@@ -33,7 +33,7 @@ def measure(folder, arguments):
     _, supply = waveform.signal(table, SUPPLY)
 
     # find the write of code 3 and the start of the removal
-    edges, directions = gainchange.crossings(time, control, f"{DATA_FILE}: unit controls")
+    edges, directions = gainstep.crossings(time, control, f"{DATA_FILE}: unit controls")
     if len(edges) < 1 or directions[0] != 1:
         table.fail("the unit controls never rise to write code 3")
     write = edges[0]

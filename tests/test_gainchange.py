@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lna_meas import MeasurementError, gainchange, vddloss, wrdata
+from lna_meas import MeasurementError, gainchange, gainstep, vddloss, wrdata
 from test_waveform import uneven_time
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -75,7 +75,7 @@ def test_known_gains_and_settling(tmp_path):
 
 def test_crossings_give_both_directions():
     time = np.linspace(0.0, STOP, 4501)
-    times, directions = gainchange.crossings(time, edge(time, UP) - edge(time, DOWN), "code")
+    times, directions = gainstep.crossings(time, edge(time, UP) - edge(time, DOWN), "code")
     assert list(directions) == [1, -1]
     assert times == pytest.approx([UP + 0.5 * NS, DOWN + 0.5 * NS], abs=1e-12)
 
