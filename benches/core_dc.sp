@@ -31,11 +31,12 @@ Iref 0 iref 100u
 Rref iref 0 1meg
 Cref iref 0 0.5p
 
-* core with its emitter coil, its load coil and a quiet input
+* core with its emitter coil, its load coil, DUMP's feed coil and a quiet input
 Rsrc in 0 50
-Xcore in e1 c2 en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
+Xcore in e1 c2 dump en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
 Xle e1 0 coil l=0.7n
-Xll vcc c2 coil l=8.9n
+Xll vcc c2 coil l=7.3n
+Xld vcc dump coil l=10n
 
 .control
 set num_threads=1
@@ -48,7 +49,7 @@ meas tran ve1_on avg v(e1) from=2.8u to=3u
 meas tran vc2_on avg v(c2) from=2.8u to=3u
 meas tran vqref_on avg v(iref) from=2.8u to=3u
 meas tran vqd_on avg v(xcore.bd) from=2.8u to=3u
-meas tran vdump_on avg v(xcore.dump) from=2.8u to=3u
+meas tran vdump_on avg v(dump) from=2.8u to=3u
 let vq1_on = vcx_on - ve1_on
 let vql_on = vc2_on - vcx_on
 let vqdump_on = vdump_on - vcx_on
@@ -68,7 +69,7 @@ meas tran ve1_off avg v(e1) from=2.8u to=3u
 meas tran vc2_off avg v(c2) from=2.8u to=3u
 meas tran vqref_off avg v(iref) from=2.8u to=3u
 meas tran vqd_off avg v(xcore.bd) from=2.8u to=3u
-meas tran vdump_off avg v(xcore.dump) from=2.8u to=3u
+meas tran vdump_off avg v(dump) from=2.8u to=3u
 let vq1_off = vcx_off - ve1_off
 let vql_off = vc2_off - vcx_off
 let vqdump_off = vdump_off - vcx_off

@@ -50,7 +50,7 @@ meas tran ve1_on avg v(xdut.e1) from=2.8u to=3u
 meas tran vc2_on avg v(xdut.c2) from=2.8u to=3u
 meas tran vqref_on avg v(iref) from=2.8u to=3u
 meas tran vqd_on avg v(xdut.xcore.bd) from=2.8u to=3u
-meas tran vdump_on avg v(xdut.xcore.dump) from=2.8u to=3u
+meas tran vdump_on avg v(xdut.dump) from=2.8u to=3u
 let vq1_on = vcx_on - ve1_on
 let vql_on = vc2_on - vcx_on
 let vqdump_on = vdump_on - vcx_on
@@ -82,7 +82,7 @@ meas tran ve1_off avg v(xdut.e1) from=2.8u to=3u
 meas tran vc2_off avg v(xdut.c2) from=2.8u to=3u
 meas tran vqref_off avg v(iref) from=2.8u to=3u
 meas tran vqd_off avg v(xdut.xcore.bd) from=2.8u to=3u
-meas tran vdump_off avg v(xdut.xcore.dump) from=2.8u to=3u
+meas tran vdump_off avg v(xdut.dump) from=2.8u to=3u
 let vq1_off = vcx_off - ve1_off
 let vql_off = vc2_off - vcx_off
 let vqdump_off = vdump_off - vcx_off

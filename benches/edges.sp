@@ -35,7 +35,7 @@ Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
 Rload rfout 0 50
 
-.save v(xdut.xcore.cx) v(xdut.e1) v(xdut.c2) v(xdut.xcore.dump) v(iref) v(xdut.xcore.bd)
+.save v(xdut.xcore.cx) v(xdut.e1) v(xdut.c2) v(xdut.dump) v(iref) v(xdut.xcore.bd)
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ option method=gear
 tran 1n 4.1u 0 2n
 let vq1 = v(xdut.xcore.cx) - v(xdut.e1)
 let vql = v(xdut.c2) - v(xdut.xcore.cx)
-let vqdump = v(xdut.xcore.dump) - v(xdut.xcore.cx)
+let vqdump = v(xdut.dump) - v(xdut.xcore.cx)
 let vqref = v(iref)
 let vqd = v(xdut.xcore.bd)
 

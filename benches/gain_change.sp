@@ -38,7 +38,7 @@ Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
 Rload rfout 0 50
 
-.save v(rfout) v(code) v(xdut.xcore.cx) v(xdut.e1) v(xdut.c2) v(xdut.xcore.dump) v(iref) v(xdut.xcore.bd)
+.save v(rfout) v(code) v(xdut.xcore.cx) v(xdut.e1) v(xdut.c2) v(xdut.dump) v(iref) v(xdut.xcore.bd)
 
 .control
 set num_threads=1
@@ -53,7 +53,7 @@ tran 25p 0.45u 0 25p
 wrdata gain_change.dat v(rfout) v(code)
 let vq1 = v(xdut.xcore.cx) - v(xdut.e1)
 let vql = v(xdut.c2) - v(xdut.xcore.cx)
-let vqdump = v(xdut.xcore.dump) - v(xdut.xcore.cx)
+let vqdump = v(xdut.dump) - v(xdut.xcore.cx)
 let vqref = v(iref)
 let vqd = v(xdut.xcore.bd)
 
@@ -62,8 +62,8 @@ meas tran cx_first avg v(xdut.xcore.cx) from=0 to=25n
 meas tran cx_second avg v(xdut.xcore.cx) from=25n to=50n
 meas tran c2_first avg v(xdut.c2) from=0 to=25n
 meas tran c2_second avg v(xdut.c2) from=25n to=50n
-meas tran dump_first avg v(xdut.xcore.dump) from=0 to=25n
-meas tran dump_second avg v(xdut.xcore.dump) from=25n to=50n
+meas tran dump_first avg v(xdut.dump) from=0 to=25n
+meas tran dump_second avg v(xdut.dump) from=25n to=50n
 let steady = (abs(cx_second - cx_first) le 2m) & (abs(c2_second - c2_first) le 2m) & (abs(dump_second - dump_first) le 2m)
 
 * largest VCE of each HBT through both changes

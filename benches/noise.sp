@@ -56,8 +56,9 @@ Ru7n code_lown u7n 1k
 Vsn vsn 0 dc 0 ac 1
 Rsn vsn xn 50 noisy=0
 Lsn xn inn 1n
-Xcoren inn e1n c2n enn irefn vccn 0 vddn u1n u2n u3n u4n u5n u6n u7n lna_core
+Xcoren inn e1n c2n dumpn enn irefn vccn 0 vddn u1n u2n u3n u4n u5n u6n u7n lna_core
 Xlen e1n 0 coil l={lna_le}
+Xldn vccn dumpn coil l={lna_ld}
 Xomn c2n rfoutn vccn 0 output_match
 Rloadn rfoutn 0 50 noisy=0
 

@@ -40,7 +40,7 @@ Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * test current into DUMP for its transfer to C2, zero except in its own run
-Iprobe 0 xdut.xcore.dump dc 0 ac {probe}
+Iprobe 0 xdut.dump dc 0 ac {probe}
 
 .control
 set num_threads=1
@@ -70,13 +70,13 @@ end
 
 * DUMP's RF voltage and C2's at code 3, driven from the input port
 ac lin 1 1.6e9 1.6e9
-wrdata steps_signal.dat v(xdut.c2) v(xdut.xcore.dump)
+wrdata steps_signal.dat v(xdut.c2) v(xdut.dump)
 
 * the same nodes driven by the test current alone
 alterparam probe=1
 reset
 alter @V1[acmag]=0
 ac lin 1 1.6e9 1.6e9
-wrdata steps_probe.dat v(xdut.c2) v(xdut.xcore.dump)
+wrdata steps_probe.dat v(xdut.c2) v(xdut.dump)
 .endc
 .end

@@ -289,6 +289,7 @@ for {set unit 1} {$unit < 8} {incr unit} {
     set y [expr {$steer_y + $steer::control_y0 + $unit * $steer::control_pitch}]
     core_port U$unit metal3 [expr {$u_right - 2.0}] [expr {$y + $u_bottom}] $u_right [expr {$y + $u_top}]
 }
+core_port DUMP metal6 [expr {$dump_left - 1.0}] 0.5 [expr {$dump_right + 1.0}] 5.4
 core_port GND metal1 20.0 [expr {$ring_bottom - 0.1}] 40.0 [expr {$ring_bottom + 1.1}]
 foreach net {EN IREF VCC} {
     lassign [core_pin $net] x1 y1 x2 y2

@@ -14,7 +14,7 @@ SUPPLY = "i(Vsup)"
 CASCODE = "v(xdut.xcore.cx)"
 COLLECTOR = "v(xdut.c2)"
 EMITTER = "v(xdut.e1)"
-DUMP = "v(xdut.xcore.dump)"
+DUMP = "v(xdut.dump)"
 LOAD_BASES = tuple(f"v(xdut.xcore.xst_bl{unit})" for unit in range(8))
 DUMP_BASES = tuple(f"v(xdut.xcore.xst_bd{unit})" for unit in range(1, 8))
 

@@ -10,7 +10,7 @@ CODES = 4
 STEP_DB = 20.0 * np.log10(2.0)
 SIGNAL_FILE = "steps_signal.dat"
 PROBE_FILE = "steps_probe.dat"
-NODES = ("v(xdut.c2)", "v(xdut.xcore.dump)")
+NODES = ("v(xdut.c2)", "v(xdut.dump)")
 
 
 def point_file(code):

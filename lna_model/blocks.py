@@ -68,7 +68,8 @@ TEMPLATE = """\
 
 * core biased as in the amplifier, supply through the bond wire
 {core_bias}
-Xcore in e1 c2 en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
+Xcore in e1 c2 dump en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
+Xld vcc dump coil l={{lna_ld}}
 
 * DC feeds with current sensors, and DC blocks to the ports
 Vemitter e1 e1_feed 0
@@ -121,7 +122,8 @@ STEERED_TEMPLATE = """\
 * core biased as in the amplifier, units {high} to DUMP
 {supplies}
 {controls}
-Xcore in e1 c2 en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
+Xcore in e1 c2 dump en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
+Xld vcc dump coil l={{lna_ld}}
 
 * DC feeds and DC blocks to the ports
 Lemitter e1 0 1m

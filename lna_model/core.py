@@ -12,7 +12,7 @@ from lna_model.devices import HybridPi
 from lna_model.nodal import GROUND, Z0, Circuit
 from lna_model.steering import partition_noise
 
-# DUMP's decoupling is about 1.7 ohm at 1.6 GHz against its 47 ohm feed
+# DUMP's decoupling is about 1.7 ohm at 1.6 GHz against its feed of 47 ohm and Ld
 DUMP = GROUND
 
 FIT_START = 0.4e9

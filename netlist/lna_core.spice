@@ -3,13 +3,13 @@
 * common-base steering array, the reference mirror with the enable logic,
 * the cascode base bias and the seven level shifters of the gain step.
 
-.subckt lna_core IN E1 C2 EN IREF VCC GND VDD U1 U2 U3 U4 U5 U6 U7
+.subckt lna_core IN E1 C2 DUMP EN IREF VCC GND VDD U1 U2 U3 U4 U5 U6 U7
 
 * input stage, Cbe and the input DC block
 Xcas IN B1 E1 CX GND cascode
 
 * common-base units, unit 0 always to C2, units 1 to 7 steered to C2 or DUMP;
-* DUMP is a net of the core so that benches can probe it on the extracted netlist
+* DUMP is a port because its DC feed is a coil outside the core
 Xst C2 CX DUMP B2 BOFF VCC GND SL1 SD1 SL2 SD2 SL3 SD3 SL4 SD4 SL5 SD5 SL6 SD6 SL7 SD7 cb_steer
 
 * reference mirror, N = 35, feeds B1 through Rfeed

@@ -45,7 +45,7 @@ Rload rfout 0 50
 
 * The unit bases carry the names that Magic's extraction gives them (xst_blk,
 * xst_bdk), so the deck runs on the extracted core only.
-.save v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1) v(xdut.xcore.dump) v(xdut.xcore.xst_bl0) v(xdut.xcore.xst_bl1) v(xdut.xcore.xst_bl2) v(xdut.xcore.xst_bl3) v(xdut.xcore.xst_bl4) v(xdut.xcore.xst_bl5) v(xdut.xcore.xst_bl6) v(xdut.xcore.xst_bl7) v(xdut.xcore.xst_bd1) v(xdut.xcore.xst_bd2) v(xdut.xcore.xst_bd3) v(xdut.xcore.xst_bd4) v(xdut.xcore.xst_bd5) v(xdut.xcore.xst_bd6) v(xdut.xcore.xst_bd7)
+.save v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1) v(xdut.dump) v(xdut.xcore.xst_bl0) v(xdut.xcore.xst_bl1) v(xdut.xcore.xst_bl2) v(xdut.xcore.xst_bl3) v(xdut.xcore.xst_bl4) v(xdut.xcore.xst_bl5) v(xdut.xcore.xst_bl6) v(xdut.xcore.xst_bl7) v(xdut.xcore.xst_bd1) v(xdut.xcore.xst_bd2) v(xdut.xcore.xst_bd3) v(xdut.xcore.xst_bd4) v(xdut.xcore.xst_bd5) v(xdut.xcore.xst_bd6) v(xdut.xcore.xst_bd7)
 
 .control
 set num_threads=1
@@ -56,6 +56,6 @@ option method=gear
 * The rectified base current moves the bias of Q1 for about 300 ns at 0 dBm,
 * so the run keeps the last four 25 ns windows of 500 ns.
 tran 10p 500n 400n 10p
-wrdata onetone.dat v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1) v(xdut.xcore.dump) v(xdut.xcore.xst_bl0) v(xdut.xcore.xst_bl1) v(xdut.xcore.xst_bl2) v(xdut.xcore.xst_bl3) v(xdut.xcore.xst_bl4) v(xdut.xcore.xst_bl5) v(xdut.xcore.xst_bl6) v(xdut.xcore.xst_bl7) v(xdut.xcore.xst_bd1) v(xdut.xcore.xst_bd2) v(xdut.xcore.xst_bd3) v(xdut.xcore.xst_bd4) v(xdut.xcore.xst_bd5) v(xdut.xcore.xst_bd6) v(xdut.xcore.xst_bd7)
+wrdata onetone.dat v(tone) v(rfout) i(Vsup) v(xdut.xcore.cx) v(xdut.c2) v(xdut.e1) v(xdut.dump) v(xdut.xcore.xst_bl0) v(xdut.xcore.xst_bl1) v(xdut.xcore.xst_bl2) v(xdut.xcore.xst_bl3) v(xdut.xcore.xst_bl4) v(xdut.xcore.xst_bl5) v(xdut.xcore.xst_bl6) v(xdut.xcore.xst_bl7) v(xdut.xcore.xst_bd1) v(xdut.xcore.xst_bd2) v(xdut.xcore.xst_bd3) v(xdut.xcore.xst_bd4) v(xdut.xcore.xst_bd5) v(xdut.xcore.xst_bd6) v(xdut.xcore.xst_bd7)
 .endc
 .end

@@ -64,7 +64,7 @@ def record(time, mode="twotone", low_im3=-40.0, high_im3=-34.0, idd=5e-3, late_i
         "v(xdut.xcore.cx)": cascode,
         "v(xdut.c2)": cascode + (1.0 + 1.1 * swing) * early,
         "v(xdut.e1)": 0.1 - 0.1 * swing * (early - 1.0),
-        "v(xdut.xcore.dump)": dump,
+        "v(xdut.dump)": dump,
     }
     for unit in range(8):
         level = 1.2 if unit == low_base else 1.45

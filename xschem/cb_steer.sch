@@ -308,10 +308,10 @@ N 3420 -200 3420 -160 {lab=DUMP}
 C {sg13g2_pr/rppd.sym} 3480 -230 0 0 {name=RD4 w=10e-6 l=7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 3480 -200 3480 -160 {lab=DUMP}
 T {Four of 189 ohm, 47 ohm in
-all. The 15 mA that the low
-states dump at their rated
-input drops 0.7 V, so QD
-keeps its headroom.} 3300 -500 0 0 0.15 0.15 {}
+all, beside the feed coil Ld
+outside the core, which carries
+the DC. They set DUMP's RF
+isolation and damp Ld with CD.} 3300 -500 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3330 -130 0 0 {name=CD1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3330 -100 0 0 {name=l50 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 3390 -130 0 0 {name=CD2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
