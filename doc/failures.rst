@@ -282,9 +282,9 @@ voltage through the feed, and C2 followed VCC through LL with a gain of
 1.2. The dumped current must therefore see a lower impedance to GND than
 VCC does through the feed. Six pieces of 8.4 pF (75 um, the MIM.g limit)
 gave 31.2 dB at tt but 28.9 dB at fast_cold, where the resistors and the
-capacitors are both at their low ends. The feed was raised to 47 ohm, which
-still holds QD out of saturation at the 15 mA that the low states dump at
-their rated input, and a seventh piece was added.
+capacitors are both at their low ends. The feed was raised to 47 ohm and a
+seventh piece was added. That feed later proved too stiff a drop for a
+strong input (see below).
 
 Common-base units lagging Q1 on a supply ramp
 ---------------------------------------------
@@ -367,10 +367,33 @@ die of 120 um.
 DUMP saturates at code 3 under a strong input
 ---------------------------------------------
 
-The large-signal sweep of code 3 shows the QD units' collector-base
+The large-signal sweep of code 3 showed the QD units' collector-base
 junction forward from about -21.6 dBm per tone at tt and -24.7 dBm at
 fast_cold, below code 0's own rating. Q1's mean current rises with the
-input through the resistive base feed, and the 47 ohm feed of DUMP drops
-that current, so DUMP falls to 0.65 to 0.84 V at +10 dBm. No fix has been
-tried. A feed coil for DUMP, or a bias feed that holds Q1's mean current,
-would remove it. The miss is listed in signoff/pending (dump_headroom).
+input, because its base-emitter junction rectifies the signal into the
+resistive base feed, and DUMP's 47 ohm feed dropped that current. With two
+tones the drop also follows their 40 MHz beat, where DUMP's 59 pF is 67 ohm.
+On the extracted core at -10 dBm per tone, code 3, fast_cold, DUMP's mean
+fell to 1.41 V and its least value to 0.94 V. QD's least VCB was -0.85 V,
+code 3's gain was 3.2 dB against its small-signal 1.0 dB (steps bench), and
+IM3 was -22.5 dBm.
+
+An RC feed cannot hold both DUMP's DC level and its isolation from C2,
+because the isolation scales with the feed resistance times the
+decoupling. Three feeds were tried in the twotone and steps benches on the
+schematic core at fast_cold, code 3, -10 dBm per tone (the 47 ohm feed
+there gives a least VCB of -0.84 V and 30.4 dB of isolation):
+
+* 23.6 ohm (eight rppd): least VCB -0.38 V, isolation 25.6 dB, below the
+  30 dB row.
+* 23.6 ohm with twice the decoupling (118 pF, 40% more core area): least
+  VCB -0.31 V, isolation 31.8 dB.
+* DUMP tied to VCC (0.05 ohm): least VCB +0.19 V, but isolation 11.9 dB.
+
+The fix is the feed coil that the plan allowed. A 10 nH coil Ld (Q 15)
+outside the core runs from VCC to DUMP, which became a port of lna_core,
+and the 47 ohm of rppd stay in parallel to damp Ld against the decoupling
+near 210 MHz. On the extracted core at the same point, QD's least VCB is
++0.02 V, DUMP's mean 2.00 V, code 3's gain 1.5 dB and IM3 -34.0 dBm. The isolation is 30.6 dB at fast_cold and 32.6 dB
+at tt (steps bench). A 5 nH coil held DUMP higher but gave 28.7 dB of
+isolation on the schematic core.

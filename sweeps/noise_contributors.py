@@ -37,6 +37,7 @@ GROUPS = {
     "DUMP_feed": "RD (rppd from DUMP to VCC) and CD (cap_cmim on DUMP)",
     "Lb_loss": "series resistance of the base coil (xdut.xlb)",
     "Le_loss": "series resistance of the emitter coil (xdut.xle)",
+    "Ld_loss": "series resistance of DUMP's feed coil (xdut.xld)",
     "LL_loss": "series resistance of the output coil (xdut.xom.xll)",
     "RL": "load resistor from C2 to VCC (xdut.xom.xrl)",
     "Rfeed": "rppd of the core from B1 to IREF",
@@ -70,7 +71,7 @@ BENCH.update({f"ru{unit}": "code_drivers" for unit in range(1, 8)})
 MATCH = {"xll": "LL_loss", "xrl": "RL", "xrd": "decoupling", "xcout": "Cout"}
 
 # the input-stage copy of the deck drives rfoutn, never rfout
-FIXTURE_PATHS = ("xcoren", "xlen", "xomn")
+FIXTURE_PATHS = ("xcoren", "xlen", "xldn", "xomn")
 FIXTURE_NAMES = {"rbondn", "renn", "rrefn", "rddn", *(f"ru{unit}n" for unit in range(1, 8))}
 
 
@@ -322,6 +323,8 @@ def group_of(device, elements, chains):
         return "Lb_loss"
     if path == ["xdut", "xle"]:
         return "Le_loss"
+    if path == ["xdut", "xld"]:
+        return "Ld_loss"
     if path[:2] == ["xdut", "xom"] and len(path) == 3:
         part = path[2]
         if part.startswith("xcdec"):
