@@ -23,7 +23,7 @@ SWEEP_RUNS := build/sweeps
 # runs at a time in the sweeps, and the large-signal sweeps' power grid (dBm, dB)
 PARALLEL ?= 2
 SWEEP_LOWEST ?= -40
-SWEEP_STEP ?= 2
+SWEEP_STEP ?= 4
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's own Python, which loads the kit's PCells

@@ -21,6 +21,7 @@ The common-base stage is an array of eight equal units that steers part of Q1's 
    │                              EN ── inverter ── ENB              │ CF + CFB + CF2, EN inverter
    └──────────────────────────── E1 ────────────────────────────────┘
  RFIN ── pad ── Lb (coil) ── IN              E1 ── Le (coil) ── GND
+ VCC ── Ld (coil) ── DUMP
  SCLK, SDATA, SEN, RSTN ── lna_ctrl (logic on VDD) ── U1..U7
 ```
 
@@ -30,14 +31,14 @@ Every figure in this table is from the extracted core at typical (tt, 2.0 V, 27 
 
 | code | units to C2 | S21 (dB) | noise figure (dB) | source |
 |---|---|---|---|---|
-| 0 | 8 | 17.95 | 1.09 | extracted, steps and noise_steps |
-| 1 | 4 | 11.61 | 2.14 | extracted, steps and noise_steps |
-| 2 | 2 | 5.77 | 3.87 | extracted, steps and noise_steps |
-| 3 | 1 | -0.12 | 6.48 | extracted, steps and noise_steps |
+| 0 | 8 | 18.01 | 1.09 | extracted, steps and noise_steps |
+| 1 | 4 | 11.66 | 2.14 | extracted, steps and noise_steps |
+| 2 | 2 | 5.80 | 3.88 | extracted, steps and noise_steps |
+| 3 | 1 | -0.12 | 6.51 | extracted, steps and noise_steps |
 
-S11 at 1.6 GHz is -24.07 dB at code 0 and no worse at any other code at tt (extracted, steps). Over the corners the worst S11 of any code is -13.98 dB (slow_hot), and at fast_cold it rises from -17.24 dB at code 0 to -14.81 dB in the worst code.
+S11 at 1.6 GHz is -22.95 dB at code 0 and no worse at any other code at tt (extracted, steps). Over the corners the worst S11 of any code is -13.49 dB (slow_hot), and at fast_cold it rises from -18.64 dB at code 0 to -14.84 dB in the worst code.
 
-Only the share of Q1's collector current that reaches C2 changes with the code. The noise figure rises in the low codes, because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The project's stretch row nf_code3 prints code 3 against the specification's 2.5 dB, which binds code 0 alone. It is unmet (5.41 to 8.20 dB over the corners) and gates nothing.
+Only the share of Q1's collector current that reaches C2 changes with the code. The noise figure rises in the low codes, because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The project's stretch row nf_code3 prints code 3 against the specification's 2.5 dB, which binds code 0 alone. It is unmet (5.28 to 7.95 dB over the corners) and gates nothing.
 
 ## Results
 
@@ -45,28 +46,28 @@ Every figure in this section comes from `signoff run signoff/lna.toml` and `sign
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 12 | 17.95 | 18.76 | 16.26 | 19.28 | extracted, sparam |
-| S11 at 1.6 GHz (dB) | at most -10 | -23.00 | -18.16 | -13.50 | -18.60 | extracted, sparam |
+| S21 at 1.6 GHz (dB) | at least 12 | 18.01 | 18.81 | 16.32 | 19.34 | extracted, sparam |
+| S11 at 1.6 GHz (dB) | at most -10 | -22.95 | -18.13 | -13.49 | -18.64 | extracted, sparam |
 | lowest K, 0.1 to 10 GHz | above 1 | 6.88 | 5.66 | 7.61 | 6.22 | extracted, sparam |
 | largest delta, 0.1 to 10 GHz | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, sparam |
-| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.09 | 0.87 | 1.50 | 0.78 | extracted, noise |
+| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.09 | 0.87 | 1.50 | 0.77 | extracted, noise |
 | noise figure, stretch (dB) | at most 1.8 at tt | 1.09 | | | | extracted, noise |
-| IIP3 (dBm) | at least -16 | -8.28 | -8.07 | -7.96 | -8.46 | extracted, iip3 |
+| IIP3 (dBm) | at least -16 | -8.28 | -8.07 | -7.96 | -8.45 | extracted, iip3 |
 | supply power with VDD (mW) | at most 10 at tt | 6.89 | | | | extracted, dc |
 | largest HBT VCE at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, dc |
 | largest HBT VCE with EN low at 2.1 V (V) | at most 1.3 | 1.050 | 1.050 | 1.051 | 1.050 | extracted, dc |
 | largest HBT VCE over the EN edges at 2.1 V (V) | at most 1.3 | 1.150 | 1.151 | 1.131 | 1.158 | extracted, edges |
 | largest HBT VCE over a 100 ns supply ramp to 2.1 V (V) | at most 1.3 | 1.186 | 1.195 | 1.226 | 1.169 | extracted, powerup |
 | largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, core_dc |
-| transient gain after the EN edge and two writes (dB) | at least 12 | 17.88 | 18.68 | 16.18 | 19.22 | extracted, function |
+| transient gain after the EN edge and two writes (dB) | at least 12 | 17.93 | 18.73 | 16.24 | 19.27 | extracted, function |
 | turn-on, EN edge to 5% (us) | at most 5 | 0.18 | 0.23 | 0.20 | 0.17 | extracted, function |
 | reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 18.7 | extracted, reference_step |
-| largest step error (dB) | at most 1 | 0.32 | 0.34 | 0.18 | 0.53 | extracted, steps |
-| worst S11 over the codes (dB) | at most -10 | -23.00 | -18.16 | -13.50 | -14.84 | extracted, steps |
+| largest step error (dB) | at most 1 | 0.33 | 0.36 | 0.19 | 0.55 | extracted, steps |
+| worst S11 over the codes (dB) | at most -10 | -22.95 | -18.13 | -13.49 | -14.84 | extracted, steps |
 | lowest K over the codes | above 1 | 6.88 | 5.66 | 7.61 | 6.22 | extracted, steps |
 | largest delta over the codes | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, steps |
-| largest HBT VCE through codes 0 to 3 to 0 at 2.1 V (V) | at most 1.3 | 1.140 | 1.197 | 1.125 | 1.179 | extracted, gain_change |
-| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0005 | 0.0001 | 0.0018 | 0.0001 | extracted, vdd_loss |
+| largest HBT VCE through codes 0 to 3 to 0 at 2.1 V (V) | at most 1.3 | 1.151 | 1.207 | 1.133 | 1.193 | extracted, gain_change |
+| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0007 | 0.0003 | 0.0019 | 0.0002 | extracted, vdd_loss |
 | logic testbench failures | 0 | 0 | | | | RTL, logic |
 | logic outputs unknown after reset | 0 | 0 | | | | RTL, logic |
 | routed logic, worst setup and hold slack (ns) | at least 0 | 9.74, 0.14 | | | | routed, flow |
@@ -76,29 +77,29 @@ Every figure in this section comes from `signoff run signoff/lna.toml` and `sign
 | frequency of S21's peak (GHz) | 1.5 to 1.7 at tt | 1.51 | | | | extracted, sparam |
 | farthest N+ point from a substrate tie (um) | at most 20 | 2.10 | | | | layout, layout_rules |
 | spaces below the wide-metal rules | 0 | 0 | | | | layout, layout_rules |
-| model S21 error (dB) | at most 0.5 | 0.25 | 0.30 | 0.16 | 0.24 | model against extracted, model |
-| model S11 at 1.6 GHz (dB) | at most -10 | -25.93 | -19.03 | -14.20 | -16.03 | model, model |
-| model S21 error over the codes (dB) | at most 0.5 | 0.25 | 0.30 | 0.16 | 0.24 | model against extracted, model |
+| model S21 error (dB) | at most 0.5 | 0.21 | 0.24 | 0.10 | 0.18 | model against extracted, model |
+| model S11 at 1.6 GHz (dB) | at most -10 | -26.06 | -19.00 | -14.21 | -16.03 | model, model |
+| model S21 error over the codes (dB) | at most 0.5 | 0.21 | 0.24 | 0.14 | 0.25 | model against extracted, model |
 
-The rows of the reference loop, the EN edges, the supply ramp, the disabled state, the gain step, the VDD loss, the model's S11 and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted core. S21 stayed between 16.60 and 17.16 dB, the noise figure between 1.095 and 1.121 dB, the supply power between 6.56 and 7.23 mW (limit 10 mW), and the largest step error between 0.11 and 0.65 dB (limit 1 dB).
+The rows of the reference loop, the EN edges, the supply ramp, the disabled state, the gain step, the VDD loss, the model's S11 and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted core. S21 stayed between 17.75 and 18.30 dB, the noise figure between 1.082 and 1.107 dB, the supply power between 6.56 and 7.23 mW (limit 10 mW), and the largest step error between 0.16 and 0.49 dB (limit 1 dB).
 
 The benches print more figures than the rows judge. These come from the same run, on the extracted core.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
-| Ropt of the input stage (ohm) | 48.9 | 47.7 | 43.0 | 56.4 | noise |
-| Xopt of the input stage (ohm) | 77.8 | 71.0 | 73.0 | 80.2 | noise |
-| NFmin of the input stage (dB) | 0.51 | 0.38 | 0.78 | 0.32 | noise |
-| S22 at 1.6 GHz (dB) | -21.8 | -27.1 | -24.3 | -13.7 | sparam |
+| Ropt of the input stage (ohm) | 49.0 | 47.6 | 43.2 | 56.2 | noise |
+| Xopt of the input stage (ohm) | 77.4 | 70.8 | 72.8 | 79.7 | noise |
+| NFmin of the input stage (dB) | 0.50 | 0.37 | 0.76 | 0.31 | noise |
+| S22 at 1.6 GHz (dB) | -22.4 | -25.9 | -23.5 | -13.9 | sparam |
 | frequency of S21's peak (GHz) | 1.51 | 1.44 | 1.44 | 1.59 | sparam |
 | S21 at 0.9 and 2.4 GHz (dB) | 11.0, 11.9 | 13.4, 12.6 | 10.3, 9.3 | 11.7, 14.5 | sparam |
-| frequency of the lowest K (GHz) | 0.63 | 10 | 0.66 | 0.62 | sparam |
-| S21 at codes 1, 2 and 3 (dB) | 11.61, 5.77, -0.12 | 12.39, 6.60, 0.77 | 10.06, 4.21, -1.69 | 12.73, 6.90, 1.03 | steps |
-| DUMP's share of C2 below code 3's signal (dB) | 33.2 | 34.4 | 35.1 | 31.0 | steps |
+| frequency of the lowest K (GHz) | 10 | 10 | 10 | 10 | sparam |
+| S21 at codes 1, 2 and 3 (dB) | 11.66, 5.80, -0.12 | 12.43, 6.62, 0.76 | 10.11, 4.24, -1.69 | 12.77, 6.93, 1.03 | steps |
+| DUMP's share of C2 below code 3's signal (dB) | 32.6 | 33.9 | 34.3 | 30.6 | steps |
 | Q1's least VCE through the code changes at 1.9 V (V) | 0.81 | 0.76 | 0.82 | 0.78 | gain_change |
-| settling after a code change, to 0.5 dB (ns) | 29 | 33 | 35 | 23 | gain_change |
-| gain at code 3 in the whole circuit (dB) | -0.19 | 0.69 | -1.77 | 0.97 | function |
-| settling after SEN, code 3 and code 0 (ns) | 32, 30 | 37, 33 | 40, 43 | 26, 21 | function |
+| settling after a code change, to 0.5 dB (ns) | 28 | 32 | 35 | 23 | gain_change |
+| gain at code 3 in the whole circuit (dB) | -0.20 | 0.68 | -1.77 | 0.96 | function |
+| settling after SEN, code 3 and code 0 (ns) | 32, 30 | 36, 33 | 39, 43 | 25, 21 | function |
 | VDD's static current at code 0 (uA) | 0.0002 | 0.0000 | 0.0001 | 0.0003 | dc |
 | supply current with EN low (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
 | overshoot of the supply current at turn-on (%) | 1.7 | 0.9 | 0.3 | 4.6 | function |
@@ -107,11 +108,11 @@ Ropt is held within 10% of 50 ohm at typical, where it is 48.9 ohm. delta peaks 
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted core, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows included, but it ends in SIGNOFF OPEN, because one fault entry is a listed miss in `signoff/pending`, which CI prints with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is no longer caught by S11 (-10.42 dB at fast_cold) since the load was re-centred, and it is caught by the project's row ropt (Ropt 72.3 ohm at tt) and by the model's S11. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows included, but it ends in SIGNOFF OPEN, because one fault entry is a listed miss in `signoff/pending`, which CI prints with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is no longer caught by S11 (-10.45 dB at fast_cold) since the load was re-centred, and it is caught by the project's row ropt (Ropt 72.3 ohm at tt) and by the model's S11. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS.
 
 ## Gain step
 
-The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is fed from VCC through 47 ohm of rppd and decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. The feed drops 0.7 V at the 15 mA that the low states dump at their rated input.
+The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz.
 
 Every base of the array has its own 0.49 pF bypass and two HV PMOS switches, one to B2 and one to BOFF. BOFF sits 0.3 V below B2, which leaves an off unit's current far below 0.1% of an on unit's without reverse-biasing its base. Unit 0 has the same network with its switch to B2 held on. Each control Uk passes through its own level shifter (level_up), whose two outputs SLk and SDk drive the four switches of pair k, so QLk and QDk are never on together. A level shifter draws no static current except its weak pull (about 1 uA while Uk is high), which returns it to code 0 whenever VDD is absent.
 
@@ -148,22 +149,22 @@ These figures come from `signoff sim signoff/lna.toml model --corner CORNER` on 
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| largest S21 error over codes 0 to 3 (dB), row model_s21_steps, at most 0.5 | 0.23 | 0.26 | 0.16 | 0.22 |
-| S21 at code 1, model and transistors (dB) | 10.74, 10.65 | 11.52, 11.43 | 9.09, 9.05 | 11.94, 11.85 |
-| S21 at code 2, model and transistors (dB) | 4.90, 4.80 | 5.71, 5.62 | 3.24, 3.18 | 6.14, 6.03 |
-| S21 at code 3, model and transistors (dB) | -0.96, -1.11 | -0.11, -0.24 | -2.62, -2.73 | 0.35, 0.15 |
-| noise figure at code 0, model and transistors (dB) | 1.09, 1.11 | 0.86, 0.88 | 1.48, 1.52 | 0.77, 0.78 |
-| noise figure at code 1, model and transistors (dB) | 2.22, 2.18 | 1.89, 1.93 | 2.59, 2.91 | 1.68, 1.62 |
-| noise figure at code 2, model and transistors (dB) | 4.06, 3.97 | 3.55, 3.62 | 4.50, 5.10 | 3.20, 3.07 |
-| noise figure at code 3, model and transistors (dB) | 6.78, 6.70 | 6.00, 6.12 | 7.48, 8.20 | 5.54, 5.41 |
+| largest S21 error over codes 0 to 3 (dB), row model_s21_steps, at most 0.5 | 0.21 | 0.24 | 0.14 | 0.25 |
+| S21 at code 1, model and transistors (dB) | 11.74, 11.65 | 12.50, 12.43 | 10.10, 10.11 | 12.83, 12.77 |
+| S21 at code 2, model and transistors (dB) | 5.90, 5.80 | 6.72, 6.62 | 4.28, 4.24 | 7.04, 6.93 |
+| S21 at code 3, model and transistors (dB) | 0.07, -0.12 | 0.94, 0.76 | -1.55, -1.69 | 1.28, 1.03 |
+| noise figure at code 0, model and transistors (dB) | 1.08, 1.09 | 0.85, 0.87 | 1.46, 1.50 | 0.76, 0.77 |
+| noise figure at code 1, model and transistors (dB) | 2.21, 2.14 | 1.86, 1.90 | 2.52, 2.86 | 1.65, 1.59 |
+| noise figure at code 2, model and transistors (dB) | 4.00, 3.88 | 3.48, 3.56 | 4.34, 4.96 | 3.12, 3.01 |
+| noise figure at code 3, model and transistors (dB) | 6.60, 6.51 | 5.85, 6.00 | 7.15, 7.95 | 5.36, 5.28 |
 | base coupling k | 0.0197 | 0.0193 | 0.0211 | 0.0198 |
-| fit error at code 0 and at code 1 (% rms) | 0.59, 0.71 | 0.57, 0.70 | 0.70, 0.73 | 0.55, 0.78 |
+| fit error at code 0 and at code 1 (% rms) | 0.59, 0.68 | 0.56, 0.66 | 0.70, 0.72 | 0.55, 0.72 |
 
-The largest S21 error is code 0's at every corner. Without the base coupling the model's S21 at code 1 was 0.56 dB above the transistors' at tt, and without the base resistances' noise its noise figure at code 3 was 0.77 dB below. The model's noise figure still reads 0.3 to 0.7 dB low at codes 1 to 3 at slow_hot, where Q1's beta falls to about 300. With Cbe left out (the fault cbe_missing, run in a scratch copy of the tree), the model's S11 at fast_cold is -9.19 dB, so the row model_s11 still catches it.
+The largest S21 error is code 0's at tt and slow_cold, and code 3's at slow_hot and fast_cold. Without the base coupling the model's S21 at code 1 was 0.56 dB above the transistors' at tt, and without the base resistances' noise its noise figure at code 3 was 0.77 dB below. The model's noise figure still reads 0.3 to 0.8 dB low at codes 1 to 3 at slow_hot, where Q1's beta falls to about 300. With Cbe left out (the fault cbe_missing, run in a scratch copy of the tree), the model's S11 at fast_cold is -9.45 dB (the fault run cbe_missing_model_s11), so the row model_s11 still catches it.
 
-The model also estimates IIP3 from the cubic term of Q1's exponential, -10.4 dBm at tt against -8.4 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`. The tables now in sweeps/ were written on the core before the gain step, and have not been rerun on this one.
+The model also estimates IIP3 from the cubic term of Q1's exponential, -10.4 dBm at tt against -8.3 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`, which were written on this tree.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characteristics over the corners, its large-signal behaviour and its noise contributors, with the source and run of each figure. Its figures come from the core before the gain step, and it does not cover the gain states yet.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characteristics over the corners and its gain states, its large-signal behaviour at codes 0 and 3 and its noise contributors, with the source and run of each figure.
 
 ## Layout
 
@@ -203,7 +204,7 @@ Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cp
 | RSTN | input | asynchronous reset of the control logic, active low; gives code 0 |
 | GND | ground | substrate and the emitter return |
 
-The analog top level (netlist/lna.spice) has the pins RFIN, RFOUT, EN, IREF, VCC, GND, VDD and U1 to U7, and the control logic drives U1 to U7 from VDD's domain (Uk high sends unit k to DUMP). lna_core's pins (IN, E1, C2, EN, IREF, VCC, GND, VDD and U1 to U7) are labelled on metal in its top cell.
+The analog top level (netlist/lna.spice) has the pins RFIN, RFOUT, EN, IREF, VCC, GND, VDD and U1 to U7, and the control logic drives U1 to U7 from VDD's domain (Uk high sends unit k to DUMP). lna_core's pins (IN, E1, C2, DUMP, EN, IREF, VCC, GND, VDD and U1 to U7) are labelled on metal in its top cell.
 
 ## Running it
 
