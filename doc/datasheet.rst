@@ -7,148 +7,31 @@ load, and its noise match and power match fall on the same 50 ohm source. A
 cap_cmim from the input device's base to its emitter (Cbe) moves the input
 stage's optimum source resistance onto 50 ohm, the emitter coil Le sets the
 real part of the input impedance to 50 ohm, and the base coil Lb tunes out
-the rest. At typical it gives 17.4 dB of gain with a noise figure of
-1.09 dB from 6.9 mW at 2.0 V. EN turns every current off, and the part
-then draws under 0.12 uA.
+the rest. The common-base stage is an array of eight equal units that
+steers part of the signal current away from the load, which gives four gain
+states 6 dB apart. At typical and at full gain the amplifier gives 18.0 dB
+with a noise figure of 1.09 dB from 6.9 mW at 2.0 V. EN turns every current
+off, and the part then draws under 0.12 uA.
 
-.. note::
+Every figure here comes from ngspice on lna_core extracted by Magic from its
+layout (capacitance only), with the output match simulated from its
+schematic, unless it is marked as the model's. The figures of the
+electrical characteristics, the gain states, the stability and the model
+come from `signoff run signoff/lna.toml` on this tree. The large-signal,
+EN-threshold and noise-contributor figures come from the generators of
+`make sweeps` on the same tree, and their tables are in sweeps/. The corners
+are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V,
+-40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD
+at 1.2, 1.08, 1.08 and 1.32 V. Typical is tt, and min and max are the
+extremes of the four corners. The output is loaded with 50 ohm.
 
-   The sections from "Ports" to "Making the views" were measured on the
-   core as it was drawn before the gain step and before the band was
-   re-centred. "Gain states" below gives the present core, from
-   `signoff run signoff/lna.toml` on this tree with lna_core extracted by
-   Magic and output_match from its schematic. Where the two disagree, the
-   section "Gain states" holds.
+Block diagram
+-------------
 
-Gain states
------------
-
-The common-base stage steers part of Q1's current to DUMP, so S21 steps by
-about 6 dB a code while the input match stays as it is. Code 0 is the
-specified state and is set by reset and whenever VDD is absent. The
-three-wire port, its register map and its timing are in
-doc/control_logic.rst.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 16 16 16 16 28
-
-   * - Code
-     - S21 tt (dB)
-     - S21 over corners (dB)
-     - NF tt (dB)
-     - NF over corners (dB)
-     - Source
-   * - 0
-     - 17.95
-     - 16.26 to 19.28
-     - 1.09
-     - 0.78 to 1.50
-     - extracted, steps and noise_steps
-   * - 1
-     - 11.61
-     - 10.06 to 12.73
-     - 2.14
-     - 1.59 to 2.86
-     - extracted, steps and noise_steps
-   * - 2
-     - 5.77
-     - 4.21 to 6.90
-     - 3.87
-     - 3.00 to 4.96
-     - extracted, steps and noise_steps
-   * - 3
-     - -0.12
-     - -1.69 to 1.03
-     - 6.48
-     - 5.25 to 7.93
-     - extracted, steps and noise_steps
-
-The largest step error is 0.53 dB (fast_cold) and 0.55 dB in 30 mismatch
-samples at tt. S11 stays at or below -13.5 dB in every code and corner, K
-above 5.6 and delta below 0.981 from 0.1 to 10 GHz. The behavioural model
-follows every code within 0.30 dB in S21 (model bench, row
-model_s21_steps).
-
-S21 peaks at 1.51 GHz at tt (1.44 to 1.60 GHz over the corners). It lies
-11.0 dB at 0.9 GHz and 11.9 dB at 2.4 GHz at tt, 7.0 and 6.2 dB below the
-peak. S22 at 1.6 GHz is -21.8 dB at tt and -13.7 dB at fast_cold. Input
-IP3 is -8.46 to -7.96 dBm over the corners at code 0.
-
-.. image:: s21_codes.png
-   :alt: S21 of every gain code against frequency, extracted core
-
-The large-signal figures of the states come from `make sweeps` on a 10 dB
-grid, with the output match as it was before the band was re-centred
-(sweeps/large_signal_CORNER_codeN.txt). They have not been rerun on the
-present match.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 12 12 12
-
-   * - Figure
-     - code 0 tt
-     - code 0 fast_cold
-     - code 3 tt
-     - code 3 fast_cold
-   * - Input P1dB, one tone (dBm)
-     - -12.1
-     - -11.8
-     - 2.6
-     - 5.9
-   * - Input at which a peak VCE passes 1.6 V, two tones (dBm)
-     - -20.5
-     - -25.3
-     - -9.0
-     - -10.6
-   * - The same, one tone (dBm)
-     - -16.1
-     - -18.8
-     - -2.5
-     - -6.5
-   * - Largest peak VCB of Q2 (V)
-     - 1.87
-     - 2.29
-     - 1.51
-     - 2.32
-   * - Largest peak VCB of the QD units (V)
-     - 0.74
-     - 0.73
-     - 0.37
-     - 0.36
-   * - Input at which QD's VCB first goes below 0 V (dBm)
-     - above the sweep
-     - -7.5
-     - -21.6
-     - -24.7
-
-No peak VCB comes near the kit's vbc_max of 5.1 V, so the rating is set by
-the peak VCE. At code 3, QD's collector-base junction goes forward below
-code 0's own rating, because Q1's mean current rises with the input and the
-47 ohm feed of DUMP drops it. The low states therefore give no larger rated
-input than code 0, and the part is rated to -25.3 dBm per tone in every
-code. Two two-tone runs at +10 dBm, code 3, did not converge.
-
-.. image:: compression.png
-   :alt: output power against input power for codes 0 and 3
-
-EN is a CMOS input on the VCC domain. From a DC sweep through 1 kohm at
-every corner (sweeps/en_threshold.txt, extracted core), VIL is 0.885 to
-0.937 V and VIH 0.899 to 0.965 V, so a 1.2 V logic driver turns the part
-fully on. With EN held at 1.2 V the EN inverter draws 0.18 to 11.98 uA
-(4.56 uA at tt, schematic core) on top of the amplifier's current.
-
-VDD is 1.08 to 1.32 V (1.2 V typical). Its static current at code 0 is
-under 1 nA at every corner (dc). The control logic occupies 1502 um2 of
-standard cells, with 9.74 ns of setup slack and 0.14 ns of hold slack over
-the kit's slow and fast corners (flow bench).
-
-The drawn unit is lna_core, 68,936 um2, which holds the cascode with Cbe
-and the input DC block, the bias mirror with the enable logic, and the
-cascode base bias. The three coils (Lb, Le and the load coil LL) and the
-rest of the output match are outside it. They are lumped models with a Q of
-15 at 1.6 GHz.
+The drawn unit is lna_core. The four coils (Lb, Le, the load coil LL and
+DUMP's feed coil Ld) are lumped models with a Q of 15 at 1.6 GHz, outside
+the core, and so is the rest of the output match. The control logic
+(lna_ctrl) is outside the core too.
 
 ::
 
@@ -157,14 +40,17 @@ rest of the output match are outside it. They are lumped models with a Q of
                        │            │
                        C2 ──────────┴── Cout ── RFOUT
     ┌──────────────── lna_core ─────────────────────────────────┐
-    │  Q2 (7 x Nx=10), collector on C2, base on B2               │
-    │      B2 ◄── cascode bias (divider, diode, header, 12 pF)   │
-    │  CX ◄── keeper, RH + CH                                    │
+    │  cb_steer: unit 0 and units 1 to 7, each 8 x npn13G2       │
+    │    unit 0 and QLk: collector C2    QDk: collector DUMP     │
+    │    DUMP ◄── RD (47 ohm) ◄── VCC, CD (59 pF) to GND         │
+    │    bases ◄── switches ◄── B2, BOFF ◄── cascode bias        │
+    │    switches ◄── level_up x 7 ◄── U1 to U7 (VDD domain)     │
     │  Q1 (14 x Nx=10), collector on CX, Cbe from B1 to E1       │
     │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias mirror (N = 35) ◄── IREF
     │                     EN ── inverter ── ENB                  │
     └──────────────────────────── E1 ───────────────────────────┘
-    RFIN ── pad ── Lb ── IN                 E1 ── Le ── GND
+    RFIN ── pad ── Lb ── IN          E1 ── Le ── GND
+    VCC ── Ld ── DUMP                SCLK, SDATA, SEN, RSTN ── lna_ctrl ── U1 to U7
 
 Ports
 -----
@@ -192,9 +78,21 @@ Ports
    * - VCC
      - supply
      - 1.9 to 2.1 V
+   * - VDD
+     - supply
+     - logic supply, 1.08 to 1.32 V; with VDD absent the gain returns to
+       code 0
+   * - SCLK, SDATA, SEN, RSTN
+     - input
+     - three-wire write port and reset of the control logic, 0 to VDD (see
+       the control logic's guide, doc/control_logic.rst)
    * - GND
      - ground
      - substrate and the return of Le
+
+The analog top level (netlist/lna.spice, symbol xschem/lna.sym) takes the
+unit controls U1 to U7 in place of the write port, so that you can drive
+them from your own logic. Uk high sends unit k to DUMP.
 
 Operating conditions and ratings
 --------------------------------
@@ -212,7 +110,12 @@ Operating conditions and ratings
      - 1.9
      - 2.1
      - V
-     - the figures below are for 1.9 to 2.1 V; nothing was run above 2.1 V
+     - nothing was run above 2.1 V
+   * - Logic supply VDD
+     - 1.08
+     - 1.32
+     - V
+     -
    * - Temperature
      - -40
      - 85
@@ -227,33 +130,39 @@ Operating conditions and ratings
      - 0
      - VCC
      - V
-     - high at VCC and low at 0 V, driven through 1 kohm in every run
-   * - RF input power, two tones, per tone
+     - driven through 1 kohm in every run
+   * - RF input power per tone, two tones, codes 0 to 2
      -
-     - -24.6
+     - -27.0
      - dBm
      - the largest input at which no HBT's peak VCE passes 1.6 V, at 2.1 V
        (fast_cold); above it the part is not rated
-   * - RF input power, one tone
+   * - RF input power, one tone, codes 0 to 2
      -
-     - -18.5
+     - -21.0
      - dBm
      - the same for one tone at 1.6 GHz
+   * - RF input power per tone, two tones, code 3
+     -
+     - -10.0
+     - dBm
+     - the same at code 3
+   * - RF input power, one tone, code 3
+     -
+     - -3.8
+     - dBm
+     - the same at code 3
 
-The collector-emitter voltage of every HBT stays at or below 1.09 V at DC,
-1.05 V with EN low and 1.17 V over the EN edges, at 2.1 V and every corner.
-The npn13G2's breakdown warning level is 1.6 V.
+At DC the collector-emitter voltage of every HBT stays at or below 1.11 V at
+2.1 V at every corner, 1.05 V with EN low, 1.16 V over the EN edges, 1.23 V
+over a 100 ns supply ramp and 1.21 V through the gain changes 0 to 3 and 3
+to 0 (dc, edges, powerup and gain_change benches). The npn13G2's breakdown
+warning level is 1.6 V.
 
 Electrical characteristics
 --------------------------
 
-The figures are for VCC and temperature at the four corners of the
-specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot
-(ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with the output into
-50 ohm. Typical is tt, and min and max are the extremes of the four corners.
-Extracted figures come from ngspice on lna_core extracted by Magic from its
-layout (capacitance only), with the output match from its schematic, in
-`signoff run signoff/lna.toml` on this tree. The bench of each figure is
+The figures are at code 0, the specified state. The bench of each figure is
 named beside it.
 
 .. list-table::
@@ -267,86 +176,80 @@ named beside it.
      - Unit
      - Source, bench, worst corner
    * - S21 at 1.6 GHz
-     - 15.75
-     - 17.37
-     - 18.65
+     - 16.32
+     - 18.01
+     - 19.34
      - dB
      - extracted, sparam, slow_hot
    * - S11 at 1.6 GHz
-     - -32.85
-     - -32.85
-     - -15.00
+     - -22.95
+     - -22.95
+     - -13.49
      - dB
-     - extracted, sparam, fast_cold
+     - extracted, sparam, slow_hot
    * - S22 at 1.6 GHz
-     - -19.53
-     - -19.53
-     - -15.48
+     - -25.92
+     - -22.43
+     - -13.94
      - dB
      - extracted, sparam, fast_cold
    * - S12 at 1.6 GHz
-     - -53.44
-     - -52.67
-     - -52.15
+     - -43.90
+     - -43.25
+     - -42.88
      - dB
      - extracted, sparam, slow_hot
    * - Noise figure at 1.6 GHz, 290 K
      - 0.77
      - 1.09
-     - 1.48
+     - 1.50
      - dB
      - extracted, noise, slow_hot
    * - NFmin of the input stage
      - 0.31
-     - 0.49
-     - 0.74
+     - 0.50
+     - 0.76
      - dB
      - extracted, noise, slow_hot
    * - Ropt of the input stage
-     - 43.0
+     - 43.2
      - 49.0
-     - 56.7
+     - 56.2
      - ohm
      - extracted, noise
    * - Xopt of the input stage
-     - 71.7
-     - 78.4
-     - 80.9
+     - 70.8
+     - 77.4
+     - 79.7
      - ohm
      - extracted, noise
    * - Input IP3, tones at 1.60 and 1.64 GHz
-     - -9.10
-     - -9.08
-     - -8.77
+     - -8.45
+     - -8.28
+     - -7.96
      - dBm
      - extracted, iip3 at -30 dBm per tone, fast_cold
    * - Input IP3, model estimate
-     - -11.01
-     - -10.59
-     - -9.40
+     - -11.21
+     - -10.44
+     - -9.48
      - dBm
      - model, model
-   * - Input 1 dB compression point, one tone
-     - -10.74
-     - -10.74
-     - -8.94
-     - dBm
-     - extracted, make sweeps, tt and fast_cold only
    * - Supply current, no signal
      - 3.18
      - 3.34
-     - 3.38
+     - 3.37
      - mA
-     - extracted, sparam
-   * - Supply power with IREF, no signal
+     - extracted, function
+   * - Supply power with IREF and VDD, no signal
      -
      - 6.89
      - 7.30
      - mW
      - extracted, dc (max at 2.1 V, fast_cold)
    * - Lowest Rollett K, 0.1 to 10 GHz
-     - 16.6
-     - 19.7
+     - 5.66
+     - 6.88
      -
      -
      - extracted, sparam, slow_cold
@@ -357,21 +260,27 @@ named beside it.
      -
      - extracted, sparam, fast_cold
    * - Turn-on, EN edge to 5% of the supply current
-     - 0.136
-     - 0.147
-     - 0.186
+     - 0.17
+     - 0.18
+     - 0.23
      - us
      - extracted, function, slow_cold
    * - Supply current with EN low
-     - 0.028
-     - 0.065
-     - 0.112
+     - 0.029
+     - 0.066
+     - 0.113
      - uA
      - extracted, function, fast_cold
+   * - VDD current, static, code 0
+     -
+     - 0.0002
+     - 0.0003
+     - uA
+     - extracted, dc
 
-Over 30 fixed-seed mismatch samples at tt, S21 lies between 17.10 and
-17.82 dB, the noise figure between 1.07 and 1.10 dB and the supply power
-between 6.47 and 7.19 mW. The input stage is the core with Le and the
+Over 30 fixed-seed mismatch samples at tt, S21 lies between 17.75 and
+18.30 dB, the noise figure between 1.08 and 1.11 dB and the supply power
+between 6.56 and 7.23 mW. The input stage is the core with Le and the
 output match, driven at IN, and its noise parameters come from a fit of six
 .noise runs at different source impedances. The noise figure refers to the
 whole amplifier from RFIN, with a noiseless 50 ohm source and 4 k 290 K R
@@ -380,174 +289,334 @@ of that source added.
 .. image:: sparam.png
    :alt: S11, S21 and S22 against frequency at every corner, extracted core
 
-S21 peaks between 1.32 and 1.48 GHz, 0.2 to 1.0 dB above its value at
-1.6 GHz, and the response is broad. Read from the Touchstone files, S21 is
-12.6 to 15.6 dB at 0.9 GHz, 16.4 to 18.9 dB at 1.2 GHz and 8.9 to 14.0 dB at
-2.4 GHz over the corners, so the amplifier gives little selectivity of its
-own and the receiver's filtering must come from elsewhere.
+S21 peaks at 1.51 GHz at tt (1.44 to 1.59 GHz over the corners), 0.15 dB
+above its value at 1.6 GHz. It is 11.0 dB at 0.9 GHz and 11.9 dB at 2.4 GHz
+at tt (10.3 to 13.4 dB and 9.3 to 14.5 dB over the corners), so the
+amplifier gives little selectivity of its own and the receiver's filtering
+must come from elsewhere. S22 is worst at fast_cold, where the load's
+resonance moves up to 1.59 GHz.
 
 Stability
 ---------
 
-K stays above 16 and delta below 1 from 0.1 to 10 GHz at every corner, from
-the ngspice S-parameters. The lowest K falls at 10 GHz, except at
-fast_cold (0.62 GHz), and the largest delta at 0.1 GHz:
+K stays above 5.6 and delta below 1 from 0.1 to 10 GHz at every corner and
+code, from the ngspice S-parameters (sparam and steps benches). The lowest
+K falls at 10 GHz and the largest delta at 0.1 GHz at every corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 18 14 18
+   :widths: 20 20 20
 
    * - Corner
      - Lowest K
-     - at (GHz)
      - Largest delta
-     - at (GHz)
    * - tt
-     - 19.7
-     - 10
+     - 6.88
      - 0.977
-     - 0.1
    * - slow_cold
-     - 16.6
-     - 10
+     - 5.66
      - 0.975
-     - 0.1
    * - slow_hot
-     - 19.1
-     - 10
+     - 7.61
      - 0.969
-     - 0.1
    * - fast_cold
-     - 19.6
-     - 0.62
-     - 0.980
-     - 0.1
+     - 6.22
+     - 0.981
 
 delta approaches 1 only at 0.1 GHz, where both ports reflect through their
 DC blocks and the loss alone keeps it below 1. In the band it is small: the
-model gives 0.016 to 0.042 at 1.6 GHz.
+model gives 0.024 to 0.050 at 1.6 GHz.
+
+Gain states
+-----------
+
+The common-base stage steers part of Q1's current to DUMP, so S21 steps by
+about 6 dB a code while the input match stays as it is. Code 0 is the
+specified state and is set by reset and whenever VDD is absent. The
+three-wire port, its register map and its timing are in the control logic's
+guide (doc/control_logic.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 16 16 16 28
+
+   * - Code
+     - S21 tt (dB)
+     - S21 over corners (dB)
+     - NF tt (dB)
+     - NF over corners (dB)
+     - Source
+   * - 0
+     - 18.01
+     - 16.32 to 19.34
+     - 1.09
+     - 0.77 to 1.50
+     - extracted, steps and noise_steps
+   * - 1
+     - 11.65
+     - 10.11 to 12.77
+     - 2.14
+     - 1.59 to 2.86
+     - extracted, steps and noise_steps
+   * - 2
+     - 5.80
+     - 4.24 to 6.93
+     - 3.88
+     - 3.01 to 4.96
+     - extracted, steps and noise_steps
+   * - 3
+     - -0.12
+     - -1.69 to 1.03
+     - 6.51
+     - 5.28 to 7.95
+     - extracted, steps and noise_steps
+
+The largest step error, the magnitude of S21(code) - S21(code 0) + 6.02 dB x
+code, is 0.55 dB (fast_cold), and 0.49 dB in 30 mismatch samples at tt. S11
+stays at or below -13.49 dB in every code and corner, K above 5.66 and delta
+below 0.981 from 0.1 to 10 GHz. DUMP's share of C2's voltage lies 30.6 to
+34.3 dB below code 3's own signal. A change of code settles to within 0.5 dB
+in 43 ns at most, and writing a code then removing VDD returns S21 to code
+0's within 0.002 dB (function, gain_change and vdd_loss benches).
+
+The noise figure rises in the low codes, because splitting Q1's current
+adds a partition noise current 2qI s(1 - s) at C2 (I is Q1's collector
+current and s the share to C2), which Le does not degenerate. The
+specification's noise figure binds code 0 alone.
+
+.. image:: s21_codes.png
+   :alt: S21 of every gain code against frequency, extracted core
 
 Large-signal behaviour
 ----------------------
 
-`make sweeps` drives the amplifier with two tones at 1.60 and 1.64 GHz,
-and with one tone at 1.6 GHz, from -40 to 0 dBm per tone in 2 dB steps.
-It runs at tt and at fast_cold, whose 2.1 V supply and highest gain give
-the largest swing at C2. Each run lasts 500 ns and is read over its last
-50 ns, by which time the bias has settled to within 0.04% at 0 dBm. The
-figures come from the transistors with the extracted core, and the tables
-are sweeps/large_signal_tt.txt and sweeps/large_signal_fast_cold.txt.
+The generator sweeps/large_signal.py of `make sweeps` drives the amplifier
+with two tones at 1.60 and 1.64 GHz and with one tone at 1.6 GHz, from -40
+dBm per tone in 4 dB steps, to 0 dBm at code 0 and to +10 dBm at code 3. It
+runs at tt and at fast_cold, whose 2.1 V supply and highest gain give the
+largest swing at C2. Each run lasts 500 ns and is read over its last 50 ns,
+by which time the supply current has settled to within 0.31% and the output
+to within 0.01 dB. The tables are sweeps/large_signal_CORNER_codeN.txt, and
+every figure below is interpolated linearly between their rows. The
+two-tone run of code 3 at +10 dBm per tone at tt stopped in ngspice (time
+step too small in Q1, also with itl4=100 and rshunt=1e12 in a trial run), so
+that table holds one failed row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 14 14 10
+   :widths: 40 12 12 12 12 8
 
    * - Figure
-     - tt
-     - fast_cold
+     - code 0, tt
+     - code 0, fast_cold
+     - code 3, tt
+     - code 3, fast_cold
      - Unit
    * - Input 1 dB compression point, one tone
-     - -10.74
-     - -8.94
+     - -12.0
+     - -11.8
+     - 0.9
+     - 4.6
      - dBm
    * - Output 1 dB compression point, one tone
-     - 5.59
-     - 8.69
+     - 5.0
+     - 6.5
+     - -0.2
+     - 4.6
      - dBm
    * - IIP3 extrapolated from -40 dBm per tone
-     - -9.5
-     - -9.8
+     - -8.7
+     - -9.2
+     - -8.7
+     - -8.5
      - dBm
    * - Supply current, two tones of -40 dBm
      - 3.36
      - 3.41
+     - 3.37
+     - 3.42
      - mA
    * - Supply current, two tones of -20 dBm
-     - 4.90
-     - 6.13
+     - 4.79
+     - 5.96
+     - 4.96
+     - 6.32
      - mA
    * - Supply current, two tones of 0 dBm
-     - 7.02
-     - 13.74
+     - 13.6
+     - 26.3
+     - 26.5
+     - 65.6
      - mA
    * - Largest input with no HBT peak VCE above 1.6 V, two tones
-     - -20.8
-     - -24.6
+     - -23.4
+     - -27.0
+     - -8.8
+     - -10.0
      - dBm
-   * - Largest input with no HBT peak VCE above 1.6 V, one tone
-     - -14.2
-     - -18.5
+   * - The same, one tone
+     - -17.0
+     - -21.0
+     - -2.4
+     - -3.8
      - dBm
-   * - Peak VCE at 0 dBm per tone (Q2)
-     - 2.97
-     - 3.94
+   * - Largest peak VCB of unit 0 and the QL units
+     - 2.16
+     - 2.67
+     - 1.50
+     - 2.48
      - V
+   * - Largest peak VCB of the QD units
+     - 0.80
+     - 0.82
+     - 0.55
+     - 0.81
+     - V
+   * - Input at which QD's least VCB first falls below 0 V, two tones
+     - none
+     - none
+     - 2.5
+     - -9.4
+     - dBm
+   * - The same, one tone
+     - none
+     - none
+     - none
+     - -2.3
+     - dBm
+
+"none" means that QD's collector-base junction stays reverse-biased over
+the whole sweep. The peak VCB figures of code 3 at tt leave out the failed
+run at +10 dBm.
+
+.. image:: compression.png
+   :alt: output power against input power for codes 0 and 3
+
+.. image:: large_signal.png
+   :alt: output power and IM3 per tone against input power per tone, code 0
+
+.. image:: supply_current.png
+   :alt: supply current against input power, code 0
 
 The supply current rises with the input power because Q1's base-emitter
 junction rectifies the signal into the resistive base feed, which raises
-its mean current. A supply or a jammer budget must allow for 7 mA at tt and
-14 mA at fast_cold with two tones of 0 dBm. The resonant load swings C2
-above VCC, so Q2's instantaneous VCE is far above its DC value of about
-1.0 V. It passes 1.6 V, the npn13G2's breakdown warning level, at two tones
-of -20.8 dBm per tone at tt and -24.6 dBm at fast_cold, well below the
-compression point. The part is rated to those inputs and not above them,
-because no run here shows what the HBTs survive beyond 1.6 V. The rating
-is conservative for Q2, whose base is held at AC ground by its 12 pF
-bypass, while 1.6 V is the model's warning level near the open-base
-breakdown. Note that
-IM3 follows its 3:1 slope only up to about -26 dBm per tone, because the
-bias moves with the input.
+its mean current. A supply or a jammer budget must allow for 14 mA at tt
+and 26 mA at fast_cold with two tones of 0 dBm at code 0, and for 66 mA at
+code 3, fast_cold. DUMP's feed coil carries that current at code 3 without
+a drop, so the QD units stay out of saturation up to code 3's rated input
+at both corners. With the resistive feed of 47 ohm alone they had
+saturated from -24.7 dBm per tone at fast_cold (see the design failures,
+doc/failures.rst).
 
-.. image:: large_signal.png
-   :alt: output power and IM3 per tone against input power per tone
+The resonant load swings C2 above VCC, so the instantaneous VCE of the
+common-base units is far above its DC value of about 1.0 V. At code 0 it
+passes 1.6 V, the npn13G2's breakdown warning level, from two tones of
+-23.4 dBm per tone at tt and -27.0 dBm at fast_cold, below the compression
+point. The part is rated to those inputs and not above them, because no
+run here shows what the HBTs survive beyond 1.6 V. The rating is
+conservative for the common-base units, whose bases are held at AC ground
+by their bypasses, while 1.6 V is the model's warning level near the
+open-base breakdown. No peak VCB comes near the kit's vbc_max of 5.1 V, so
+the peak VCE sets the rating.
 
-.. image:: supply_current.png
-   :alt: supply current against input power
+At code 3 C2's swing is 18 dB smaller, and the rating rises by 14.7 dB at
+tt and 17.0 dB at fast_cold. It rises by less than the step because Q1's
+own swing does not step with the code. At code 3 Q1's peak VCE passes
+1.6 V first at tt, and at about the same input as the common-base units'
+at fast_cold. Codes 1 and 2 were not swept, so they are rated at
+code 0's input. IM3 follows its 3:1 slope only up to about -26 dBm per
+tone, because the bias moves with the input.
 
 Noise contributors
 ------------------
 
 At tt, the output noise power of the whole amplifier divides as below
-(sweeps/noise_contributors_tt.txt, from the noise bench on the extracted
-core, whose total gives the bench's noise figure of 1.085 dB). The loss of
-the base coil dominates, so a coil of higher Q than 15 lowers the noise
-figure first.
+(sweeps/noise_contributors_tt.txt, from the noise bench at codes 0 and 3,
+whose totals give the bench's noise figures of 1.094 and 6.506 dB). At
+code 0 the loss of the base coil dominates, so a coil of higher Q than 15
+lowers the noise figure first. At code 3 the common-base units on C2
+dominate, because they carry the partition noise of the split.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 30 16 16 38
 
    * - Device
-     - Share of output noise (%)
+     - Code 0 (%)
+     - Code 3 (%)
      - Note
    * - Lb, series loss
-     - 49.2
+     - 48.7
+     - 4.0
      - the base coil at Q 15
    * - Q1
-     - 23.4
+     - 23.5
+     - 1.9
      - shot noise of Ic and Ib and thermal noise of rb and re, 14 units
    * - Rfeed
-     - 13.4
+     - 13.3
+     - 1.1
      - the 5 kohm base feed from the reference node
-   * - Q2
-     - 5.0
-     - 7 units
+   * - Unit 0 and the QL units
+     - 6.3
+     - 55.4
+     - the common-base units to C2, with the partition noise
    * - RL
-     - 4.6
+     - 2.9
+     - 15.8
      - the load resistor across LL
    * - Le, series loss
      - 1.8
+     - 0.1
      -
    * - Rd and Cdec
-     - 1.0
+     - 1.1
+     - 5.9
      - the damped supply decoupling
    * - LL, series loss
-     - 0.8
+     - 1.0
+     - 5.3
      -
+   * - QD units
+     - 0.0
+     - 5.5
+     - the common-base units to DUMP
+   * - Unit bases
+     - 0.3
+     - 3.8
+     - the base switches and their bypasses
+   * - DUMP's feed
+     - 0.2
+     - 0.9
+     - RD, CD and Ld
    * - every other device
-     - 0.8
+     - 1.0
+     - 0.2
      - Cdc, the EN driver, the CX keeper, Cbe, the cascode and mirror bias,
-       the bond wire and Cout; none is negative
+       the level shifters, the bond wire and Cout; none is negative
+
+Enable and logic supply
+-----------------------
+
+EN high turns the amplifier on. Within 0.23 us of the EN edge the supply
+current is within 5% of its final value, at every corner, and it overshoots
+by 4.6% at most (fast_cold). EN low shorts the reference node through an HV
+NMOS, which turns off the mirror and Q1, opens the cascode divider at its
+top, and leaves a keeper that holds CX at VCC / 2. The part then draws 0.029
+to 0.113 uA.
+
+EN is a CMOS input on the VCC domain. From a DC sweep through 1 kohm at
+every corner (sweeps/en_threshold.txt), VIL is 0.885 to 0.937 V and VIH
+0.899 to 0.965 V, so a 1.2 V logic driver turns the part fully on. With EN
+held at 1.2 V the EN inverter draws 0.18 to 11.98 uA (4.56 uA at tt) on top
+of the amplifier's current.
+
+VDD's static current at code 0 is under 1 nA at every corner (dc). The
+control logic occupies 1502 um2 of the kit's standard cells. Routed by the
+kit's stock OpenROAD flow, it has 9.74 ns of setup slack and 0.14 ns of hold
+slack over the kit's slow and fast corners with a 5% derate (flow bench),
+and the self-checking testbench finds no failure on the routed netlist. The
+port's setup and hold times are in the control logic's guide.
 
 Behavioural model
 -----------------
@@ -567,41 +636,54 @@ the coils, the pad and the output match by scikit-rf. The model bench of
      - slow_hot
      - fast_cold
    * - S21, model (dB)
-     - 17.37
-     - 18.19
-     - 15.69
-     - 18.62
+     - 18.21
+     - 19.05
+     - 16.42
+     - 19.52
    * - S21, extracted (dB)
-     - 17.37
-     - 18.24
-     - 15.75
-     - 18.65
+     - 18.01
+     - 18.81
+     - 16.32
+     - 19.34
+   * - Largest S21 error over codes 0 to 3 (dB)
+     - 0.21
+     - 0.24
+     - 0.14
+     - 0.25
    * - S11, model (dB)
-     - -26.84
-     - -18.68
-     - -15.43
-     - -13.74
+     - -26.06
+     - -19.00
+     - -14.21
+     - -16.03
    * - Noise figure, model (dB)
-     - 1.07
-     - 0.82
-     - 1.42
-     - 0.75
+     - 1.08
+     - 0.85
+     - 1.46
+     - 0.76
+   * - Noise figure at code 3, model and extracted (dB)
+     - 6.60, 6.51
+     - 5.85, 6.00
+     - 7.15, 7.95
+     - 5.36, 5.28
    * - Ropt of the input stage, model (ohm)
-     - 51.4
-     - 50.4
-     - 45.0
-     - 60.8
+     - 50.8
+     - 48.3
+     - 44.0
+     - 58.5
    * - Noise figure with a 10 dB, 10 dB next stage, model (dB)
-     - 1.59
-     - 1.28
-     - 2.11
-     - 1.17
+     - 1.52
+     - 1.23
+     - 2.05
+     - 1.11
 
-The model's S21 lies within 0.06 dB of the extracted transistors at every
-corner, which the specification's row model_s21 holds to 0.5 dB. The
-plots below come from `make sweeps`, which evaluates the model at every
-corner over coil Q and frequency (sweeps/model_CORNER.txt). Every coil of
-the model takes the Q of the sweep.
+The model's S21 lies within 0.25 dB of the extracted transistors at every
+corner and code, which the rows model_s21 and model_s21_steps hold to
+0.5 dB. Its noise figure at the low codes reads up to 0.8 dB low at
+slow_hot, where Q1's beta falls to about 300. The plots below come from
+`make sweeps`, which evaluates the model at every corner over coil Q and
+frequency (sweeps/model_CORNER.txt). Every coil of the model takes the Q of
+the sweep. At 1.6 GHz and tt the model's noise figure falls from 1.35 dB
+with coils of Q 10 to 0.79 dB with coils of Q 30.
 
 .. image:: model_nf_frequency.png
    :alt: model noise figure against frequency at coil Q 15
@@ -609,27 +691,18 @@ the model takes the Q of the sweep.
 .. image:: model_coil_q.png
    :alt: model noise figure and S21 against coil Q at 1.6 GHz
 
-Enable
-------
-
-EN high turns the amplifier on. Within 0.19 us of the EN edge the supply
-current is within 5% of its final value, at every corner, and it overshoots
-by 0.55% at most. EN low shorts the reference node through an HV NMOS,
-which turns off the mirror and Q1, opens the cascode divider at its top, and
-leaves a keeper that holds CX at VCC / 2. The part then draws 0.028 to
-0.112 uA.
-
 Layout
 ------
 
 .. image:: lna_core_layout.png
    :alt: lna_core layout
 
-lna_core is 68,936 um2 and passes the kit's DRC with zero errors and LVS
+lna_core is 101,415 um2 and passes the kit's DRC with zero errors and LVS
 against its schematic. Q1's 14 units and the mirror's four reference units
 share one column, with the reference units in rows 5, 8, 9 and 12. The
-pins IN, E1, C2, EN, IREF, VCC and GND are labelled on metal in the top
-cell.
+steering array stands beside it in two stacks whose units have a common
+centroid. DUMP's 59 pF lies under the array. The pins IN, E1, C2, DUMP, EN,
+IREF, VCC, GND, VDD and U1 to U7 are labelled on metal in the top cell.
 
 Making the views
 ----------------
@@ -643,17 +716,20 @@ Every view is built from the sources of this tree:
    * - Command
      - Writes
    * - `make`
-     - the netlists in build/netlist and build/layout/lna_core.gds
+     - the netlists in build/netlist, build/layout/lna_core.gds and the
+       logic's simulation in build/logic
    * - `make test`
      - the tests, then `signoff run` on each configuration in signoff/
        (build/signoff/NAME/spec/values.csv and table.md hold the figures)
    * - `make touchstone`
-     - build/touchstone/lna_CORNER.s2p, the S-parameters of the amplifier
-       with the extracted core at every corner, 0.1 to 10 GHz
+     - build/touchstone/lna_CORNER.s2p and lna_CORNER_codeN.s2p, the
+       S-parameters of the amplifier at every corner and code, 0.1 to 10 GHz
    * - `make sweeps`
      - the tables in sweeps/: the model against coil Q and frequency, the
-       large-signal sweeps at tt and fast_cold, and the noise contributors
-       at tt
+       large-signal sweeps of codes 0 and 3 at tt and fast_cold, the EN
+       thresholds and the noise of every code
+   * - `make flow`
+     - the control logic through the kit's stock OpenROAD flow, in build/flow
    * - `make plots`
      - the plots of this datasheet, from the Touchstone files and the
        sweeps' tables (doc/plots.py)

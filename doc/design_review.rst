@@ -241,9 +241,9 @@ core. Its cases are below.
      - The load coil LL went from 8.9 to 7.3 nH, RL from 223 to 374 ohm and
        Cout from 1.21 to 1.10 pF. The load now resonates above the band
        against the input stage's falling gm, and its higher Q steepens both
-       skirts. S21 peaks at 1.51 GHz at tt (1.44 to 1.60 GHz over the
-       corners) and lies 7.0 dB below its peak at 0.9 GHz and 6.2 dB below
-       it at 2.4 GHz. S22 at 1.6 GHz is -21.8 dB at tt and -13.7 dB at
+       skirts. S21 peaks at 1.51 GHz at tt (1.44 to 1.59 GHz over the
+       corners) and lies 7.1 dB below its peak at 0.9 GHz and 6.2 dB below
+       it at 2.4 GHz. S22 at 1.6 GHz is -22.4 dB at tt and -13.9 dB at
        fast_cold. A peak nearer 1.6 GHz at tt needs a smaller Cout or LL,
        which moves S22's match up too. In scans of LL, Cout and RL on the
        extracted core (one-off ngspice runs, not kept), a peak 25 MHz higher
@@ -264,13 +264,14 @@ core. Its cases are below.
      - medium
      - The input rating holds the peak VCE to 1.6 V but gives no
        collector-base figure against the kit's vbc_max of 5.1 V.
-     - Recorded. Q2's peak VCB stays at or below 2.32 V and the QD units'
-       at or below 0.74 V in every code, far below 5.1 V, so the peak VCE
-       sets the rating (-25.3 dBm per tone at fast_cold). The sweep ran on a
-       10 dB grid with the output match before the band was re-centred.
-     - make sweeps (sweeps/large_signal_CORNER_codeN.txt), datasheet
-       "Gain states"; the rerun is listed in signoff/pending
-       (gain_step_sweeps)
+     - Recorded. The peak VCB of unit 0 and the QL units stays at or below
+       2.67 V and the QD units' at or below 0.82 V at codes 0 and 3, far
+       below 5.1 V, so the peak VCE sets the rating: -27.0 dBm per tone at
+       code 0 and -10.0 dBm at code 3 (fast_cold, two tones). The rating
+       rises by 14.7 to 17.0 dB at code 3, less than the step, because Q1's
+       own swing does not step with the code.
+     - make sweeps (sweeps/large_signal_CORNER_codeN.txt, 4 dB grid),
+       datasheet "Large-signal behaviour"
    * - M
      - low
      - EN is specified from 0 to VCC, and nothing says where its threshold
@@ -323,25 +324,30 @@ of signoff/lna.toml on the extracted core that cover them.
        0's share of 8 devices with a 10% area sigma each, about 0.8 dB sigma,
        so 30 samples almost never all pass the 1 dB step row.
      - Every unit is 8 instances of Nx=1. In 30 samples on the extracted
-       core the largest step error is 0.65 dB.
+       core the largest step error is 0.49 dB.
      - steps with 30 samples at tt (step_error_mismatch)
    * - P2
      - high
      - A DUMP feed sized for the quiescent 2.9 mA drops 0.6 V at the 15 mA
        that the low states dump at their rated input, so QD saturates below
        code 0's own rating.
-     - The feed is 47 ohm of rppd, 0.7 V at 15 mA, with 59 pF of cap_cmim.
-       DUMP's share of C2 is 31.9 to 36.2 dB below code 3's signal on the
-       extracted core.
-     - steps at every corner (dump_isolation_db); the large-signal sweep at
-       code 3 is not run yet
+     - A 10 nH coil Ld (Q 15) outside the core carries DUMP's DC from VCC,
+       with 47 ohm of rppd in parallel and 59 pF of cap_cmim to GND. The
+       first fix, the 47 ohm feed alone, still left QD forward from -24.7
+       dBm per tone at fast_cold, and no RC feed held both the headroom and
+       the isolation (doc/failures.rst). QD's least VCB now first falls
+       below 0 V at +2.5 dBm per tone at tt and -9.4 dBm at fast_cold, above
+       code 3's rated input of -8.8 and -10.0 dBm. DUMP's share of C2 is
+       30.6 to 34.3 dB below code 3's signal.
+     - steps at every corner (dump_isolation_db); make sweeps at codes 0
+       and 3, tt and fast_cold (sweeps/large_signal_CORNER_codeN.txt)
    * - P3
      - medium
      - Seven 1.25 pF base bypasses moved between CX and B2 droop B2 by
        0.38 V, and the common-base VCE reaches 1.47 V at slow_cold and 2.1 V.
      - The off level is BOFF, 0.3 V below B2, and each base bypass is
        0.49 pF. Through codes 0, 3 and 0 at 2.1 V every VCE stays at or
-       below 1.20 V, and at 1.9 V Q1's stays at or above 0.76 V.
+       below 1.21 V, and at 1.9 V Q1's stays at or above 0.76 V.
      - gain_change at every corner (vce_gain_change_max_v, the project's
        row vce_gain_change; vce_q1_min_1v9_v)
    * - P4

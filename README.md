@@ -32,7 +32,7 @@ Every figure in this table is from the extracted core at typical (tt, 2.0 V, 27 
 | code | units to C2 | S21 (dB) | noise figure (dB) | source |
 |---|---|---|---|---|
 | 0 | 8 | 18.01 | 1.09 | extracted, steps and noise_steps |
-| 1 | 4 | 11.66 | 2.14 | extracted, steps and noise_steps |
+| 1 | 4 | 11.65 | 2.14 | extracted, steps and noise_steps |
 | 2 | 2 | 5.80 | 3.88 | extracted, steps and noise_steps |
 | 3 | 1 | -0.12 | 6.51 | extracted, steps and noise_steps |
 
@@ -94,7 +94,7 @@ The benches print more figures than the rows judge. These come from the same run
 | frequency of S21's peak (GHz) | 1.51 | 1.44 | 1.44 | 1.59 | sparam |
 | S21 at 0.9 and 2.4 GHz (dB) | 11.0, 11.9 | 13.4, 12.6 | 10.3, 9.3 | 11.7, 14.5 | sparam |
 | frequency of the lowest K (GHz) | 10 | 10 | 10 | 10 | sparam |
-| S21 at codes 1, 2 and 3 (dB) | 11.66, 5.80, -0.12 | 12.43, 6.62, 0.76 | 10.11, 4.24, -1.69 | 12.77, 6.93, 1.03 | steps |
+| S21 at codes 1, 2 and 3 (dB) | 11.65, 5.80, -0.12 | 12.43, 6.62, 0.76 | 10.11, 4.24, -1.69 | 12.77, 6.93, 1.03 | steps |
 | DUMP's share of C2 below code 3's signal (dB) | 32.6 | 33.9 | 34.3 | 30.6 | steps |
 | Q1's least VCE through the code changes at 1.9 V (V) | 0.81 | 0.76 | 0.82 | 0.78 | gain_change |
 | settling after a code change, to 0.5 dB (ns) | 28 | 32 | 35 | 23 | gain_change |
@@ -112,7 +112,7 @@ The crossings of the specification's ranges (slow and cold at the high supply, f
 
 ## Gain step
 
-The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz.
+The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz. In the large-signal sweep of `make sweeps` (sweeps/large_signal_CORNER_code3.txt) the QD units' collector-base junction stays reverse-biased up to +2.5 dBm per tone at tt and -9.4 dBm at fast_cold, above code 3's rated input of -8.8 and -10.0 dBm, where the 47 ohm feed alone let it go forward from -24.7 dBm at fast_cold.
 
 Every base of the array has its own 0.49 pF bypass and two HV PMOS switches, one to B2 and one to BOFF. BOFF sits 0.3 V below B2, which leaves an off unit's current far below 0.1% of an on unit's without reverse-biasing its base. Unit 0 has the same network with its switch to B2 held on. Each control Uk passes through its own level shifter (level_up), whose two outputs SLk and SDk drive the four switches of pair k, so QLk and QDk are never on together. A level shifter draws no static current except its weak pull (about 1 uA while Uk is high), which returns it to code 0 whenever VDD is absent.
 
@@ -123,7 +123,7 @@ Every base of the array has its own 0.49 pF bypass and two HV PMOS switches, one
 | 2 | low | high | high | 2 | -12.04 |
 | 3 | high | high | high | 1 | -18.06 |
 
-The step error is the largest |S21(code) - S21(code 0) + 6.02 dB x code| over codes 1 to 3. Thirty fixed-seed mismatch samples hold it within 0.65 dB, because every unit is eight instances and the kit gives every instance a 10% area sigma whatever its size.
+The step error is the largest |S21(code) - S21(code 0) + 6.02 dB x code| over codes 1 to 3. Thirty fixed-seed mismatch samples hold it within 0.49 dB, because every unit is eight instances and the kit gives every instance a 10% area sigma whatever its size.
 
 ## Control port
 
@@ -222,6 +222,8 @@ make touchstone # build/touchstone/lna_CORNER.s2p from the extracted core at eve
 make plots      # the datasheet's plots in doc/, from the Touchstone files and the sweeps' tables
 make layout-plot  # the layout picture above, from the built GDS
 ```
+
+`make sweeps` runs its generators one after another, PARALLEL runs at a time (2 unless you set it). The tables now in sweeps/ were written on this tree with the large-signal generator at five runs at a time, which took 117 min for its 100 runs on a 4 dB grid, while the other generators ran beside it. One of those runs, two tones of +10 dBm at code 3 and tt, stops in ngspice, so the target exits with an error and its table records the failed row.
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
