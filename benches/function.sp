@@ -19,9 +19,10 @@ Iref 0 iref 100u
 Rref iref 0 1meg
 Cref iref 0 0.5p
 
-* write port at 25 MHz: code 3 on the rising edge of SEN at 5.3 us, code 0 at 5.7 us
-* Each code is held for 0.4 us, which is more than ten times the settling of
-* the gain-change bench. A code that settles later fails its reading.
+* write port at 25 MHz: code 3 on the rising edge of SEN at 5.3 us, code 0 at 5.68 us
+* Code 3 is held while the second frame is sent, and code 0 for 0.13 us to the
+* end, three times the slowest settling of the gain-change bench (43 ns) before
+* the 20 ns that read its gain. A code that settles later fails its reading.
 .include $ROOT/benches/write_port.inc
 
 * control logic in Icarus between bridges
@@ -44,8 +45,8 @@ Ru5 b5 u5 1k
 Ru6 b6 u6 1k
 Ru7 b7 u7 1k
 
-* -40 dBm tone from 50 ohm, 5 us after the edge; 6.32 mV is its open-circuit peak
-Vtone tone 0 dc 0 sin(0 6.3246m 1.6e9 5.2u)
+* -40 dBm tone from 50 ohm, 50 ns before the first write; 6.32 mV is its open-circuit peak
+Vtone tone 0 dc 0 sin(0 6.3246m 1.6e9 5.25u)
 Rsrc tone rfin 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
@@ -53,7 +54,7 @@ Rload rfout 0 50
 
 * step marker: a triangle whose corners every 20 ps force the time steps
 * from just before the tone to the end, while the quiet part runs coarse
-Vstep step 0 pwl(0 0 20p 1 40p 0 r=0 td=5.19u)
+Vstep step 0 pwl(0 0 20p 1 40p 0 r=0 td=5.24u)
 Rstep step 0 1meg
 
 .save v(rfout) i(Vsup) v(sen)
@@ -64,7 +65,7 @@ set wr_vecnames
 set wr_singlescale
 option method=gear
 
-tran 10p 6.1u 0 1n
+tran 10p 5.81u 0 1n
 let i_vcc = -i(Vsup)
 wrdata function.dat i_vcc v(rfout) v(sen)
 .endc

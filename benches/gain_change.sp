@@ -16,8 +16,8 @@ Ren en_drive en 1k
 Vdd vdd_drive 0 {vdd_logic}
 Rdd vdd_drive vdd 1
 
-* unit controls rise to code 3 at 50 ns and fall to code 0 at 0.25 us, 1 ns edges, 1 kohm each
-Vcode code 0 pwl(0 0 50n 0 51n {vdd_logic} 0.25u {vdd_logic} 0.251u 0)
+* unit controls rise to code 3 at 50 ns and fall to code 0 at 0.18 us, 1 ns edges, 1 kohm each
+Vcode code 0 pwl(0 0 50n 0 51n {vdd_logic} 0.18u {vdd_logic} 0.181u 0)
 Ru1 code u1 1k
 Ru2 code u2 1k
 Ru3 code u3 1k
@@ -49,7 +49,7 @@ option method=gear
 * The run starts from the enabled operating point. A failed operating point
 * would silently become a transient one, so the figures are withheld unless
 * the nodes stand still before the first change.
-tran 25p 0.45u 0 25p
+tran 25p 0.31u 0 25p
 wrdata gain_change.dat v(rfout) v(code)
 let vq1 = v(xdut.xcore.cx) - v(xdut.e1)
 let vql = v(xdut.c2) - v(xdut.xcore.cx)
@@ -67,12 +67,12 @@ meas tran dump_second avg v(xdut.dump) from=25n to=50n
 let steady = (abs(cx_second - cx_first) le 2m) & (abs(c2_second - c2_first) le 2m) & (abs(dump_second - dump_first) le 2m)
 
 * largest VCE of each HBT through both changes
-meas tran q1_max max vq1 from=50n to=0.45u
-meas tran ql_max max vql from=50n to=0.45u
-meas tran qdump_max max vqdump from=50n to=0.45u
-meas tran qref_max max vqref from=50n to=0.45u
-meas tran qd_max max vqd from=50n to=0.45u
-meas tran q1_min min vq1 from=50n to=0.45u
+meas tran q1_max max vq1 from=50n to=0.31u
+meas tran ql_max max vql from=50n to=0.31u
+meas tran qdump_max max vqdump from=50n to=0.31u
+meas tran qref_max max vqref from=50n to=0.31u
+meas tran qd_max max vqd from=50n to=0.31u
+meas tran q1_min min vq1 from=50n to=0.31u
 compose peaks values $&q1_max $&ql_max $&qdump_max $&qref_max $&qd_max
 let vce_gain_change_max_v = vecmax(peaks)
 let vce_q1_min_v = q1_min
@@ -93,11 +93,11 @@ end
 alterparam vdd=1.9
 alterparam tone_peak=0
 reset
-tran 0.2n 0.45u 0 0.5n
+tran 0.2n 0.31u 0 0.5n
 let vq1_low = v(xdut.xcore.cx) - v(xdut.e1)
 meas tran cx_low_first avg v(xdut.xcore.cx) from=0 to=25n
 meas tran cx_low_second avg v(xdut.xcore.cx) from=25n to=50n
-meas tran q1_low_min min vq1_low from=50n to=0.45u
+meas tran q1_low_min min vq1_low from=50n to=0.31u
 let steady_low = abs(cx_low_second - cx_low_first) le 2m
 let vce_q1_min_1v9_v = q1_low_min
 if steady_low

@@ -10,13 +10,13 @@ Rbond vbond vcc 0.1
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
-* logic supply falls to 0 V in 0.1 us from 0.2 us, through its series resistance
-Vdd vdd_drive 0 pwl(0 {vdd_logic} 0.2u {vdd_logic} 0.3u 0)
+* logic supply falls to 0 V in 0.1 us from 0.15 us, through its series resistance
+Vdd vdd_drive 0 pwl(0 {vdd_logic} 0.15u {vdd_logic} 0.25u 0)
 Rdd vdd_drive vdd 1
 
 * unit controls write code 3 at 50 ns with 1 ns edges, then fall with the
 * logic supply that powers their drivers
-Vcode code 0 pwl(0 0 50n 0 51n {vdd_logic} 0.2u {vdd_logic} 0.3u 0)
+Vcode code 0 pwl(0 0 50n 0 51n {vdd_logic} 0.15u {vdd_logic} 0.25u 0)
 Ru1 code u1 1k
 Ru2 code u2 1k
 Ru3 code u3 1k
@@ -45,7 +45,7 @@ set wr_vecnames
 set wr_singlescale
 option method=gear
 
-tran 25p 0.5u 0 25p
+tran 25p 0.45u 0 25p
 wrdata vdd_loss.dat v(rfout) v(code) v(vdd)
 .endc
 .end

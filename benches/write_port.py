@@ -85,10 +85,10 @@ def sources(frames, reset_release, period=PERIOD):
 
 
 def function_bench():
-    """Sources of benches/function.sp: code 3, then code 0."""
+    """Sources of benches/function.sp: code 3, then code 0 as soon as the port allows."""
     frames = [
         (4.9e-6, gain_frame(3), 5.3e-6),
-        (5.35e-6, gain_frame(0), 5.7e-6),
+        (5.34e-6, gain_frame(0), 5.68e-6),
     ]
     return sources(frames, reset_release=0.1e-6)
 
