@@ -377,7 +377,7 @@ stays at or below -13.49 dB in every code and corner, K above 5.66 and delta
 below 0.981 from 0.1 to 10 GHz. DUMP's share of C2's voltage lies 30.6 to
 34.3 dB below code 3's own signal. A change of code settles to within 0.5 dB
 in 43 ns at most, and writing a code then removing VDD returns S21 to code
-0's within 0.002 dB (function, gain_change and vdd_loss benches).
+0's within 0.003 dB (function, gain_change and vdd_loss benches).
 
 The noise figure rises in the low codes, because splitting Q1's current
 adds a partition noise current 2qI s(1 - s) at C2 (I is Q1's collector

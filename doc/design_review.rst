@@ -356,7 +356,7 @@ of signoff/lna.toml on the extracted core that cover them.
        so the part stays at code 3 with VDD absent.
      - An always-on weak HV PMOS pulls each latch's SL node to VCC, and both
        switches of a pair take SL and its inverse. After a write of code 3
-       and the removal of VDD, S21 is within 0.002 dB of code 0's.
+       and the removal of VDD, S21 is within 0.003 dB of code 0's.
      - vdd_loss at every corner (vdd_loss_step_db, the project's row
        vdd_loss)
    * - P5
@@ -364,7 +364,42 @@ of signoff/lna.toml on the extracted core that cover them.
      - Splitting Q1's current adds partition noise at C2, which raises the
        noise figure of the low codes.
      - The noise rows hold at code 0. Each code's noise figure is printed
-       from the transistors (2.18, 3.97 and 6.70 dB at codes 1 to 3 at tt on
+       from the transistors (2.14, 3.88 and 6.51 dB at codes 1 to 3 at tt on
        the extracted core), and the stretch row nf_code3 prints code 3. The
-       model of the states is not built yet.
-     - noise_steps at every corner
+       model of the states gives 2.21, 4.00 and 6.60 dB.
+     - noise_steps at every corner; the model bench
+
+Gain-step mode
+--------------
+
+The gain-step mode on transistors, its control logic and the redrawn core
+were reviewed after they landed, with a CI run on a clean clone and cases of
+the reviewer's own on the extracted core. Findings Q (a supply dip) and T (a
+strong out-of-band jammer) of that review are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - R
+     - medium
+     - CI takes 146 min of CPU, 75 of them the function bench, whose 0.91 us
+       of tone is forced to 20 ps steps. A machine with 2 cores would take
+       about an hour.
+     - The function bench starts the tone 50 ns before the first write and
+       ends 0.13 us after the second, three times the slowest settling
+       (43 ns) before the 20 ns that read the gain. Code 3 is held only while
+       the second frame is sent. The gain-change bench holds each code for
+       0.13 us and the VDD-loss bench removes VDD 0.1 us after the write and
+       ends 0.2 us after the removal. CI on a clean clone
+       then took 14 min 31 s on 8 cores and 94 min of CPU, against 23 min
+       7 s and 142 min just before, and the function bench 7 to 10 min a
+       corner against 14 to 19 min. The function rows are met with the same
+       figures to within 0.02 dB.
+     - CI on a clean clone (the README gives its times); function,
+       gain_change and vdd_loss at every corner

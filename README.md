@@ -59,7 +59,7 @@ Every figure in this section comes from `signoff run signoff/lna.toml` and `sign
 | largest HBT VCE over the EN edges at 2.1 V (V) | at most 1.3 | 1.150 | 1.151 | 1.131 | 1.158 | extracted, edges |
 | largest HBT VCE over a 100 ns supply ramp to 2.1 V (V) | at most 1.3 | 1.186 | 1.195 | 1.226 | 1.169 | extracted, powerup |
 | largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, core_dc |
-| transient gain after the EN edge and two writes (dB) | at least 12 | 17.93 | 18.73 | 16.24 | 19.27 | extracted, function |
+| transient gain after the EN edge and two writes (dB) | at least 12 | 17.94 | 18.75 | 16.25 | 19.28 | extracted, function |
 | turn-on, EN edge to 5% (us) | at most 5 | 0.18 | 0.23 | 0.20 | 0.17 | extracted, function |
 | reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 18.7 | extracted, reference_step |
 | largest step error (dB) | at most 1 | 0.33 | 0.36 | 0.19 | 0.55 | extracted, steps |
@@ -67,7 +67,7 @@ Every figure in this section comes from `signoff run signoff/lna.toml` and `sign
 | lowest K over the codes | above 1 | 6.88 | 5.66 | 7.61 | 6.22 | extracted, steps |
 | largest delta over the codes | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, steps |
 | largest HBT VCE through codes 0 to 3 to 0 at 2.1 V (V) | at most 1.3 | 1.151 | 1.207 | 1.133 | 1.193 | extracted, gain_change |
-| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0007 | 0.0003 | 0.0019 | 0.0002 | extracted, vdd_loss |
+| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0000 | 0.0010 | 0.0026 | 0.0009 | extracted, vdd_loss |
 | logic testbench failures | 0 | 0 | | | | RTL, logic |
 | logic outputs unknown after reset | 0 | 0 | | | | RTL, logic |
 | routed logic, worst setup and hold slack (ns) | at least 0 | 9.74, 0.14 | | | | routed, flow |
@@ -98,7 +98,7 @@ The benches print more figures than the rows judge. These come from the same run
 | DUMP's share of C2 below code 3's signal (dB) | 32.6 | 33.9 | 34.3 | 30.6 | steps |
 | Q1's least VCE through the code changes at 1.9 V (V) | 0.81 | 0.76 | 0.82 | 0.78 | gain_change |
 | settling after a code change, to 0.5 dB (ns) | 28 | 32 | 35 | 23 | gain_change |
-| gain at code 3 in the whole circuit (dB) | -0.20 | 0.68 | -1.77 | 0.96 | function |
+| gain at code 3 in the whole circuit (dB) | -0.19 | 0.68 | -1.77 | 0.96 | function |
 | settling after SEN, code 3 and code 0 (ns) | 32, 30 | 36, 33 | 39, 43 | 25, 21 | function |
 | VDD's static current at code 0 (uA) | 0.0002 | 0.0000 | 0.0001 | 0.0003 | dc |
 | supply current with EN low (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
@@ -227,7 +227,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone with 8 cores and an empty HOME it took 23 min 7 s of wall time and 142 min of CPU (user plus system), most of it the function bench at its four corners. The OpenROAD flow bench runs once at each of the four analog corners, about 5 min of CPU each. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone with 8 cores and an empty HOME it took 14 min 31 s of wall time and 94 min of CPU (user plus system). The function bench takes 7 to 10 min of it at each of its four corners, because it holds each code only as long as its reading needs (before that trim CI took 23 min 7 s and 142 min of CPU on this tree). The OpenROAD flow bench runs once at each of the four analog corners, about 5 min of CPU each. The GDS is built, never committed.
 
 ## Layout of the tree
 
