@@ -397,7 +397,7 @@ strong out-of-band jammer) of that review are not repaired yet.
        the second frame is sent. The gain-change bench holds each code for
        0.13 us and the VDD-loss bench removes VDD 0.1 us after the write and
        ends 0.2 us after the removal. CI on a clean clone
-       then took 14 min 31 s on 8 cores and 94 min of CPU, against 23 min
+       then took 14 min 23 s on 8 cores and 93 min of CPU, against 23 min
        7 s and 142 min just before, and the function bench 7 to 10 min a
        corner against 14 to 19 min. The function rows are met with the same
        figures to within 0.02 dB.
