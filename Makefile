@@ -56,11 +56,10 @@ $(NETLIST)/lna_core.spice: netlist/lna_core.spice $(CORE_LEAVES:%=$(NETLIST)/lea
 	@{ echo "* lna_core with its leaves, written by make from netlist/lna_core.spice and xschem/"; \
 	   cat $^; } > $@
 
-# output match with the coil model that its load uses
-$(NETLIST)/output_match.spice: models/coil.spice $(NETLIST)/leaf/output_match.spice
+# output match as xschem writes it
+$(NETLIST)/output_match.spice: $(NETLIST)/leaf/output_match.spice
 	@echo "write $@"
-	@{ echo "* output_match with the coil model, written by make from models/coil.spice and xschem/"; \
-	   cat $^; } > $@
+	@cp $< $@
 
 # control logic compiled for ngspice's d_cosim (simulation "ivlng")
 logic: $(LOGIC)/lna_ctrl.vvp
@@ -93,6 +92,19 @@ $(LAYOUT)/lna_core.gds: layout/lna_core.tcl layout/bias.tcl layout/steer.tcl lay
 	@! grep -iE 'error|wrong # args|invalid command|can.t read' $(LAYOUT)/magic.log || \
 	  { echo "Magic failed, see $(LAYOUT)/magic.log"; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/magic.log"; exit 1; }
+
+# output match drawn by Magic in a folder of its own, beside the device cells
+layout: $(LAYOUT)/output_match.gds
+
+$(LAYOUT)/output_match.gds: layout/output_match.tcl $(LAYOUT)/cells/done
+	@rm -rf $(LAYOUT)/output_match $@
+	@mkdir -p $(LAYOUT)/output_match
+	@echo "draw $@"
+	cd $(LAYOUT)/output_match && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/output_match.tcl) \
+	  < /dev/null > magic.log 2>&1
+	@! grep -iE 'error|wrong # args|invalid command|can.t read' $(LAYOUT)/output_match/magic.log || \
+	  { echo "Magic failed, see $(LAYOUT)/output_match/magic.log"; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/output_match/magic.log"; exit 1; }
 
 # picture of the drawn core, committed with its generator
 layout-plot: $(LAYOUT)/lna_core.gds venv

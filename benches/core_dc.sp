@@ -1,5 +1,4 @@
 * LNA core headroom, enabled and disabled
-.include $ROOT/models/coil.spice
 .include $ROOT/netlist/lna.spice
 
 .param en_level=1
@@ -36,7 +35,7 @@ Cref iref 0 0.5p
 Rsrc in 0 50
 Xcore in e1 c2 dump en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna_core
 Xle e1 0 coil l={lna_le}
-Xll vcc c2 coil l=7.3n
+Xll vcc c2 coil l={lna_ll}
 Xld vcc dump coil l={lna_ld}
 
 .control

@@ -50,6 +50,7 @@ Vtone tone 0 dc 0 sin(0 6.3246m 1.6e9 5.25u)
 Rsrc tone rfin 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50
 
 * step marker: a triangle whose corners every 20 ps force the time steps

@@ -36,6 +36,7 @@ Vtone tone 0 dc 0 sin(0 {tone_peak} 1.6e9)
 Rsrc tone rfin 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50
 
 .save v(rfout) v(code) v(xdut.xcore.cx) v(xdut.e1) v(xdut.c2) v(xdut.dump) v(iref) v(xdut.xcore.bd)

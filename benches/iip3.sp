@@ -35,6 +35,7 @@ Vtone2 tone tone1 dc 0 sin(0 20m 1.64e9)
 Rsrc tone rfin 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50
 
 .save v(rfout) i(Vsup)

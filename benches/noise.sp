@@ -30,9 +30,10 @@ Vs vs 0 dc 0 ac 1
 Rs vs rfin 50 noisy=0
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50 noisy=0
 
-* input stage alone, the core with Le and the output match, driven at IN
+* input stage alone, the core with Le and the load, driven at IN
 * from a noiseless source Rsn + j w Lsn that the loop below steps; it stays
 * at code 0 whatever the code of the whole amplifier
 Vsupn vsupn 0 {vdd}
@@ -59,7 +60,8 @@ Lsn xn inn 1n
 Xcoren inn e1n c2n dumpn enn irefn vccn 0 vddn u1n u2n u3n u4n u5n u6n u7n lna_core
 Xlen e1n 0 coil l={lna_le}
 Xldn vccn dumpn coil l={lna_ld}
-Xomn c2n rfoutn vccn 0 output_match
+Xloadn c2n rfoutn vccn 0 load
+Xpadn rfoutn 0 cparasitic c=150f
 Rloadn rfoutn 0 50 noisy=0
 
 .control
@@ -74,6 +76,15 @@ let rsrc = 0
 let xsrc = 0
 let ls = 0
 let vnp = 0
+
+* operating point of the input stage alone
+* A half that lost its load coil would still give noise parameters, from
+* common-base units near saturation, so their headroom is printed with them.
+op
+let half_vce_q1 = v(xcoren.cx) - v(e1n)
+let half_vce_cb = v(c2n) - v(xcoren.cx)
+echo "half_vce_q1_v = $&half_vce_q1"
+echo "half_vce_cb_v = $&half_vce_cb"
 
 * noise figure at RFIN
 * a one-point noise run leaves its spectrum in the current plot

@@ -32,6 +32,7 @@ Vs vs 0 dc 0 ac 1
 Rs vs rfin 50 noisy=0
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50 noisy=0
 
 .control

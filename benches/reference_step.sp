@@ -29,10 +29,11 @@ Iref 0 iref pwl(0 100u 2u 100u 2.001u 105u)
 Rref iref 0 1meg
 Cref iref 0 0.5p
 
-* quiet 50 ohm ports, the input through the bond pad
+* quiet 50 ohm ports through their bond pads
 Rsrc rfin 0 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50
 
 .save v(iref) i(l.xdut.xle.l1)

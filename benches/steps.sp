@@ -33,10 +33,11 @@ Iref 0 iref 100u
 Rref iref 0 1meg
 Cref iref 0 0.5p
 
-* 50 ohm ports, the input through the bond pad
+* 50 ohm ports through their bond pads
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * test current into DUMP for its transfer to C2, zero except in its own run

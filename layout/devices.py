@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device cells of the LNA core."""
+"""Device cells of the LNA core and output match."""
 
 import os
 import pathlib
@@ -32,6 +32,9 @@ DEVICES = [
     ("rppd_r2b", "rppd", {"w": "0.5u", "l": "13.52u", "b": 0}),
     ("rppd_rh", "rppd", {"w": "0.5u", "l": "4.8u", "b": 0}),
     ("rppd_rd", "rppd", {"w": "10u", "l": "7u", "b": 0}),
+    ("rppd_rl", "rppd", {"w": "4u", "l": "5.5u", "b": 0}),
+    ("rppd_rdec", "rppd", {"w": "40u", "l": "0.6u", "b": 0}),
+    ("cmim_cout", "cmim", {"w": "28u", "l": "28u"}),
     # RM is drawn as 15 of these in series, which LVS merges
     ("rppd_rm", "rppd", {"w": "0.5u", "l": "22.95u", "b": 0}),
 ]

@@ -65,6 +65,7 @@ def measure(folder, arguments):
     figures = {f"s21_code{code}_db": gain for code, gain in enumerate(gains)}
     figures["step_error_max_db"] = max(errors)
     figures["s11_steps_max_db"] = max(entry["s11_db"] for entry in per_code)
+    figures["s22_steps_max_db"] = max(entry["s22_db"] for entry in per_code)
     figures["k_steps_min"] = min(entry["k_min"] for entry in per_code)
     figures["delta_steps_max"] = max(entry["delta_max"] for entry in per_code)
     figures["dump_isolation_db"] = isolation_db(folder)

@@ -35,6 +35,7 @@ class Amplifier:
     q: float = 15.0
     q_frequency: float = 1.6e9
     pad: float = PAD_CAPACITANCE
+    output_pad: float = PAD_CAPACITANCE
     code: int = 0
 
     @property
@@ -81,8 +82,9 @@ class Amplifier:
             else:
                 raise ModelError(f"output match element of kind {element.kind}")
 
-        # supply through the bond wire
+        # supply through the bond wire, and the output's bond pad
         circuit.series_rl("vcc", "0", BOND_INDUCTANCE, BOND_RESISTANCE)
+        circuit.capacitor("rfout", "0", self.output_pad)
 
     def output(self, frequency):
         circuit = Circuit(frequency, self.temperature)
@@ -162,4 +164,7 @@ def from_dict(record):
     fields = dict(record)
     fields["core"] = Core(q1=q1, q2=q2, passives=passives, **core_record)
     fields["output_match"] = [Passive(**element) for element in record["output_match"]]
+
+    # a record saved before RFOUT became a pad has no output pad
+    fields.setdefault("output_pad", 0.0)
     return Amplifier(**fields)

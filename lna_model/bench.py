@@ -3,16 +3,14 @@
 import argparse
 import json
 import os
-import re
 import sys
 from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
-from lna_model import ModelError, blocks, codes, core, steering
+from lna_model import ModelError, blocks, codes, core, netlist, steering
 from lna_model.amplifier import Amplifier, available_gain, db, friis, stability
-from lna_model.netlist import value
 from lna_model.parts import Parts
 
 MODEL_FILE = "model.json"
@@ -34,14 +32,7 @@ def environment(name):
 
 def top_parameters(path):
     """Read Lb and Le from the top level's .param lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} does not exist")
-    found = {}
-    for line in path.read_text().lower().splitlines():
-        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)", line.strip())
-        if match:
-            found[match.group(1)] = value(match.group(2))
+    found = netlist.parameters(path)
     missing = [name for name in TOP_PARAMETERS if name not in found]
     if missing:
         raise ModelError(f"{path}: no .param {', '.join(missing)}")
@@ -50,7 +41,8 @@ def top_parameters(path):
 
 def build_model(folder, header, netlist_path, root, temperature_c):
     """Simulate the blocks, fit the core and compose the amplifier at coil Q 15."""
-    parts = Parts(netlist_path)
+    top = Path(root) / TOP_NETLIST
+    parts = Parts(netlist_path, top)
     results = blocks.run(folder, header, netlist_path, root, parts.probes)
     operating = core.OperatingPoint.from_currents(
         results.operating["ie1"], results.operating["ic2"], temperature_c
@@ -63,7 +55,7 @@ def build_model(folder, header, netlist_path, root, temperature_c):
         frequency, s_steered, fitted, steering.share(COUPLING_CODE), temperature_c
     )
 
-    lb, le = top_parameters(Path(root) / TOP_NETLIST)
+    lb, le = top_parameters(top)
     model = Amplifier(fitted, parts.output_elements(results.values), lb, le, temperature_c)
     return model, results, rms, rms_steered
 

@@ -87,6 +87,7 @@ Cblock3 p3 e1 1
 V4 rfin 0 dc 0 ac 0 portnum 4 z0 50
 Xpad rfin 0 cparasitic c=150f
 Xamplifier rfin rfout en_a iref_a vcc_a 0 vdd_a u1_a u2_a u3_a u4_a u5_a u6_a u7_a lna
+Xpadout rfout 0 cparasitic c=150f
 V5 rfout 0 dc 0 ac 0 portnum 5 z0 50
 
 * kit passives of the model, one copy each

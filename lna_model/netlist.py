@@ -10,12 +10,34 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$")
 
 
-def value(text):
-    """Return the number of a SPICE value such as 8.9n, 30f or 28.38e-6."""
+PARAMETER = re.compile(r"^\{\s*(\w+)\s*\}$")
+
+
+def value(text, parameters=None):
+    """Return the number of a SPICE value such as 8.9n, 30f or 28.38e-6, or of {name}."""
+    reference = PARAMETER.match(text.strip())
+    if reference:
+        name = reference.group(1).lower()
+        if not parameters or name not in parameters:
+            raise ModelError(f"no .param {name} for '{text}'")
+        return parameters[name]
     match = NUMBER.match(text.lower())
     if not match:
         raise ModelError(f"'{text}' is not a SPICE number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def parameters(path):
+    """Return the numbers of a netlist's .param lines by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"netlist {path} does not exist")
+    found = {}
+    for line in logical_lines(path.read_text()):
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)$", line)
+        if match:
+            found[match.group(1)] = value(match.group(2))
+    return found
 
 
 @dataclass

@@ -6,7 +6,7 @@ from lna_model.blocks import Probe
 from lna_model.core import CorePassives
 
 CORE = "lna_core"
-OUTPUT_MATCH = "output_match"
+LOAD = "load"
 GROUND_NETS = ("gnd", "0")
 
 
@@ -17,8 +17,13 @@ def ground(node):
 class Parts:
     """The kit devices that the model values by simulation, and the rest by their lines."""
 
-    def __init__(self, path):
+    def __init__(self, path, top_path):
         subcircuits = netlist.read(path)
+        top = netlist.read(top_path)
+        if LOAD not in top:
+            raise ModelError(f"{top_path} has no subcircuit {LOAD}")
+        subcircuits[LOAD] = top[LOAD]
+        parameters = netlist.parameters(top_path)
         core = netlist.flatten(subcircuits, CORE)
         self.probes = []
 
@@ -30,13 +35,14 @@ class Parts:
         if len(self.r_feed) != 1:
             raise ModelError(f"{CORE}: {len(self.r_feed)} resistors from B1 to IREF, expected one")
 
-        # output match, element by element
+        # load coil and output match, element by element
         self.output_match = []
-        for device in netlist.flatten(subcircuits, OUTPUT_MATCH, leaves=("coil",)):
+        for device in netlist.flatten(subcircuits, LOAD, leaves=("coil",)):
             a, b = ground(device.nodes[0]), ground(device.nodes[1])
             if device.model == "coil":
-                self.output_match.append((Passive("coil", a, b, netlist.value(device.parameters["l"])), None))
-            elif device.model == "cparasitic":
+                inductance = netlist.value(device.parameters["l"], parameters)
+                self.output_match.append((Passive("coil", a, b, inductance), None))
+            elif device.model in ("cparasitic", "capacitor"):
                 self.output_match.append((Passive("capacitor", a, b, netlist.value(device.parameters["c"])), None))
             elif device.model in ("rppd", "cap_cmim"):
                 kind = "resistor" if device.model == "rppd" else "capacitor"
@@ -44,7 +50,7 @@ class Parts:
                 self.probes.append(probe)
                 self.output_match.append((Passive(kind, a, b, 0.0), probe.label))
             else:
-                raise ModelError(f"{OUTPUT_MATCH}: no model of {device.name} ({device.model})")
+                raise ModelError(f"{LOAD}: no model of {device.name} ({device.model})")
 
     def take(self, role, devices, required=False):
         if required and not devices:

@@ -41,6 +41,7 @@ Vtone tone 0 dc 0 sin(0 {tone_peak} 1.60e9)
 Rsrc tone rfin 50
 Xpad rfin 0 cparasitic c=150f
 Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
+Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50
 
 * The unit bases carry the names that Magic's extraction gives them (xst_blk,

@@ -11,12 +11,14 @@ STEP = 20 * np.log10(2.0)
 # S21 at 1.6 GHz of codes 0 to 3, with step errors of 0.3, 0.7 and 0.1 dB
 GAINS = [17.0, 17.0 - STEP + 0.3, 17.0 - 2 * STEP - 0.7, 17.0 - 3 * STEP + 0.1]
 S11 = [-20.0, -12.0, -18.0, -25.0]
+S22 = [-16.0, -19.0, -11.0, -14.0]
 
 
-def write_code_point(folder, code, gain_db, s11_db):
+def write_code_point(folder, code, gain_db, s11_db, s22_db):
     s21 = 10 ** (gain_db / 20)
     s11 = 10 ** (s11_db / 20) * 1j
-    rows = [(0.5, 1.0, 0.01, 0.5), (s11, s21, 0.01, 0.2), (0.5, 1.0, 0.01, 0.5)]
+    s22 = -(10 ** (s22_db / 20))
+    rows = [(0.5, 1.0, 0.01, 0.5), (s11, s21, 0.01, s22), (0.5, 1.0, 0.01, 0.5)]
     write_sparameters(folder / steps.point_file(code), [1.5e9, 1.6e9, 1.7e9], rows)
 
 
@@ -25,10 +27,10 @@ def write_node_pair(path, c2, dump):
                         steps.NODES[1]: np.array([dump])})
 
 
-def make_steps(folder, gains=GAINS, s11=S11, sweeps=None, probe_c2=0.01j):
+def make_steps(folder, gains=GAINS, s11=S11, s22=S22, sweeps=None, probe_c2=0.01j):
     sweeps = sweeps or [[SECOND_K, SECOND_DELTA]] * 4
     for code in range(4):
-        write_code_point(folder, code, gains[code], s11[code])
+        write_code_point(folder, code, gains[code], s11[code], s22[code])
         write_sparameters(folder / steps.sweep_file(code), [1e9, 2e9], sweeps[code])
     write_node_pair(folder / steps.SIGNAL_FILE, 1.0 + 0j, 0.5 + 0j)
     write_node_pair(folder / steps.PROBE_FILE, probe_c2, -1.0 + 0j)
@@ -70,6 +72,13 @@ def test_worst_s11_in_both_orders(tmp_path, s11):
     print("worst S11 over the codes, in both orders")
     make_steps(tmp_path, s11=s11)
     assert run(tmp_path)["s11_steps_max_db"] == pytest.approx(-12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("s22", [S22, S22[::-1]])
+def test_worst_s22_in_both_orders(tmp_path, s22):
+    print("worst S22 over the codes, in both orders")
+    make_steps(tmp_path, s22=s22)
+    assert run(tmp_path)["s22_steps_max_db"] == pytest.approx(-11.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])

@@ -9,16 +9,7 @@ C {iopin.sym} -200 -160 0 0 {name=p1 lab=C2}
 C {iopin.sym} -200 -120 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} -200 -80 0 0 {name=p3 lab=VCC}
 C {iopin.sym} -200 -40 0 0 {name=p4 lab=GND}
-T {Load tank and series output capacitor} 0 -120 0 0 0.3 0.3 {}
-C {ind.sym} 0 0 0 0 {name=LL
-value=7.3n
-format="X@name @pinlist coil l=@value"}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VCC}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=C2}
-T {7.3 nH (Q 15) puts the load's resonance
-above the band, against the input stage's
-falling gm, so S21 peaks at 1.51 GHz at tt.
-Its 4.9 ohm loss drops about 17 mV.} -40 50 0 0 0.15 0.15 {}
+T {Load resistor and series output capacitor} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RL
 w=4e-6
 l=5.5e-6
@@ -35,32 +26,17 @@ and its fall below it. S21 is near
 18 dB at tt and K stays above 5.} 200 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=Cout
 model=cap_cmim
-w=27e-6
-l=27e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=C2}
-C {lab_pin.sym} 480 30 0 1 {name=l6 lab=RFOUT}
-T {1.10 pF (91 ohm at 1.6 GHz) with LL
+C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=RFOUT}
+C {lab_pin.sym} 480 30 0 1 {name=l6 lab=C2}
+T {1.2 pF (about 84 ohm at 1.6 GHz) with LL
 transforms 50 ohm up to the collector
-load, and blocks DC at RFOUT.} 440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=Cw1
-model=cparasitic
-C=30f
-spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l7 lab=C2}
-C {lab_pin.sym} 720 30 0 1 {name=l8 lab=GND}
-T {Wire estimate of 30 fF from
-the Q2 collectors to LL, RL
-and Cout.} 680 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=Cw2
-model=cparasitic
-C=30f
-spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l9 lab=RFOUT}
-C {lab_pin.sym} 900 30 0 1 {name=l10 lab=GND}
-T {Wire estimate of 30 fF from
-Cout to the RFOUT pad.} 860 50 0 0 0.15 0.15 {}
+load, and blocks DC at RFOUT. Its
+bottom plate sits on C2, where the
+tank absorbs its substrate capacitance.} 440 50 0 0 0.15 0.15 {}
 T {Damped supply decoupling} 0 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rd
 w=40e-6
