@@ -13,7 +13,7 @@ BENCHES := sparam noise iip3 dc function edges reference_step powerup steps nois
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-CONFIGS := signoff/lna.toml signoff/lna_core.toml
+CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/output_match.toml
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_with_fast_passives fast_with_slow_passives
 CROSSING_BENCHES := sparam noise dc core_dc edges reference_step steps gain_change vdd_loss powerup
 CROSSING_RUNS := build/crossings

@@ -58,7 +58,7 @@ def comments(corner, source, code=None):
         [
             f" Written by lna_meas/touchstone.py from {source}",
             f" LNA S-parameters at corner {corner}{state}, ports of {Z0:g} ohm",
-            " ngspice bench on lna_core extracted by Magic, output_match from its schematic",
+            " ngspice bench on lna_core and output_match extracted by Magic",
         ]
     )
 

@@ -143,8 +143,8 @@ def check_cells(path):
     text = path.read_text()
     if "* lna_core, extracted by Magic" not in text:
         raise RunFailed(f"{path}: lna_core is not the netlist extracted by Magic")
-    if ".subckt output_match " not in text:
-        raise RunFailed(f"{path}: no output_match")
+    if "* output_match, extracted by Magic" not in text:
+        raise RunFailed(f"{path}: output_match is not the netlist extracted by Magic")
 
 
 def result_line(log, bench, corner, code, power):
@@ -371,8 +371,8 @@ def write_table(corner, code, grid, results):
     header = [
         "# Written by sweeps/large_signal.py from the runs below.",
         f"# Corner {corner_words(corner)}, gain code {code} ({units} of the 8 common-base units to C2).",
-        "# Figures come from the transistors, with lna_core extracted by Magic and",
-        "# output_match simulated from its schematic. One run a bench and input power:",
+        "# Figures come from the transistors, with lna_core and output_match extracted by",
+        "# Magic. One run a bench and input power:",
         f"#   {example}",
         f"# and the same for onetone, at pin_dbm = {', '.join(str(power) for power in grid)}.",
         "# Each run lasts 500 ns and is measured over its last two 25 ns windows. The",

@@ -38,8 +38,8 @@ GROUPS = {
     "Lb_loss": "series resistance of the base coil (xdut.xlb)",
     "Le_loss": "series resistance of the emitter coil (xdut.xle)",
     "Ld_loss": "series resistance of DUMP's feed coil (xdut.xld)",
-    "LL_loss": "series resistance of the output coil (xdut.xom.xll)",
-    "RL": "load resistor from C2 to VCC (xdut.xom.xrl)",
+    "LL_loss": "series resistance of the load coil (xdut.xload.xll)",
+    "RL": "load resistor of the output match (rppd from C2 to VCC)",
     "Rfeed": "rppd of the core from B1 to IREF",
     "bias_mirror": (
         "reference units (npn13g2 with collector IREF), Rmatch (rppd pieces from IREF"
@@ -55,8 +55,8 @@ GROUPS = {
     "CX_keeper": "keeper (HV PMOS on CX), RH (rppd from CX) and CHL, CHU (cap_cmim from its far end)",
     "Cdc": "cap_cmim from IN to B1",
     "Cbe": "cap_cmim from B1 to E1",
-    "decoupling": "Rd and Cdec1 to Cdec4 of the output match (xdut.xom.xrd, xdut.xom.xcdec*)",
-    "Cout": "output DC block (xdut.xom.xcout)",
+    "decoupling": "Rd and the Cdec pieces of the output match (rppd from VCC to DEC, cap_cmim on DEC)",
+    "Cout": "output DC block (cap_cmim from C2 to RFOUT)",
     "bond_wire": "series resistance of the supply bond wire (Rbond)",
     "EN_driver": "driver resistance on EN (Ren)",
     "IREF_source": "output resistance of the reference source (Rref)",
@@ -65,13 +65,12 @@ GROUPS = {
     "extraction_ties": "1e15 ohm ties that the extraction puts on floating nets (Rfloat*)",
 }
 
-# elements of the bench and of the output match, by their flattened path
+# elements of the bench, by their flattened path
 BENCH = {"rbond": "bond_wire", "ren": "EN_driver", "rref": "IREF_source", "rdd": "VDD_driver"}
 BENCH.update({f"ru{unit}": "code_drivers" for unit in range(1, 8)})
-MATCH = {"xll": "LL_loss", "xrl": "RL", "xrd": "decoupling", "xcout": "Cout"}
 
 # the input-stage copy of the deck drives rfoutn, never rfout
-FIXTURE_PATHS = ("xcoren", "xlen", "xldn", "xomn")
+FIXTURE_PATHS = ("xcoren", "xlen", "xldn", "xloadn")
 FIXTURE_NAMES = {"rbondn", "renn", "rrefn", "rddn", *(f"ru{unit}n" for unit in range(1, 8))}
 
 
@@ -168,16 +167,16 @@ def device_totals(vectors):
     return {name[len("onoise_") :]: vectors[name] for name in names if name not in parts}
 
 
-def read_core(path):
-    """Return {element: (model, terminals)} of lna_core in a run's cells.spice."""
+def read_cell(path, cell):
+    """Return {element: (model, terminals)} of a cell extracted by Magic in a run's cells.spice."""
     if not path.is_file():
         raise ContributorError(f"no {path}")
     text = path.read_text()
-    if "* lna_core, extracted by Magic" not in text:
-        raise ContributorError(f"{path}: lna_core is not the netlist extracted by Magic")
-    match = re.search(r"^\.subckt lna_core .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if f"* {cell}, extracted by Magic" not in text:
+        raise ContributorError(f"{path}: {cell} is not the netlist extracted by Magic")
+    match = re.search(rf"^\.subckt {cell} .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
-        raise ContributorError(f"{path}: no subcircuit lna_core")
+        raise ContributorError(f"{path}: no subcircuit {cell}")
     elements = {}
     for line in match.group(1).splitlines():
         fields = line.split()
@@ -190,6 +189,10 @@ def read_core(path):
         else:
             elements[name] = (name[0], [net.lower() for net in fields[1:3]])
     return elements
+
+
+def read_core(path):
+    return read_cell(path, "lna_core")
 
 
 def resistor_chains(elements):
@@ -303,7 +306,26 @@ def core_group(name, elements, chains):
     raise ContributorError(f"no group for core element {name} ({model} on {' '.join(nets)})")
 
 
-def group_of(device, elements, chains):
+def match_group(name, elements):
+    """Return the group of one element of the extracted output match, by its model and nets."""
+    if name.startswith("rfloat"):
+        return "extraction_ties"
+    if name not in elements:
+        raise ContributorError(f"the noise run names {name}, which the extracted output match lacks")
+    model, nets = elements[name]
+    plates = frozenset(nets[:2])
+    if model == "rppd" and plates == {"c2", "vcc"}:
+        return "RL"
+    if model == "rppd" and plates == {"vcc", "dec"}:
+        return "decoupling"
+    if model == "cap_cmim" and "dec" in plates:
+        return "decoupling"
+    if model == "cap_cmim" and plates == {"c2", "rfout"}:
+        return "Cout"
+    raise ContributorError(f"no group for output match element {name} ({model} on {' '.join(nets)})")
+
+
+def group_of(device, elements, chains, match_elements):
     """Return the group of a flattened device name, or None for the input-stage copy."""
     if "." not in device:
         if device in FIXTURE_NAMES:
@@ -325,16 +347,14 @@ def group_of(device, elements, chains):
         return "Le_loss"
     if path == ["xdut", "xld"]:
         return "Ld_loss"
-    if path[:2] == ["xdut", "xom"] and len(path) == 3:
-        part = path[2]
-        if part.startswith("xcdec"):
-            return "decoupling"
-        if part in MATCH:
-            return MATCH[part]
+    if path == ["xdut", "xload", "xll"]:
+        return "LL_loss"
+    if path[:3] == ["xdut", "xload", "xom"]:
+        return match_group(path[3] if len(path) > 3 else local, match_elements)
     raise ContributorError(f"no group for device {device}")
 
 
-def contributions(vectors, elements):
+def contributions(vectors, elements, match_elements):
     """Return the output noise power of each group, the negative ones and the total."""
     totals = device_totals(vectors)
     total = vectors["onoise_spectrum"] ** 2
@@ -342,7 +362,7 @@ def contributions(vectors, elements):
     powers = defaultdict(float)
     unknown = []
     for device, value in totals.items():
-        group = group_of(device, elements, chains)
+        group = group_of(device, elements, chains, match_elements)
         if group is None:
             if value != 0.0:
                 raise ContributorError(f"{device} of the input-stage copy adds {value:g} V/rtHz")
@@ -408,13 +428,14 @@ def code_figures(code):
     folder = only_run(noise_out(code), "noise", CORNER)
     vectors = read_vectors(folder / "noise_contributions.txt")
     elements = read_core(folder / "cells.spice")
+    match_elements = read_cell(folder / "cells.spice", "output_match")
     units = unit_counts(elements)
     if not units[0] or not units[2] or 7 * units[1] != 8 * units[2]:
         raise ContributorError(
             f"the extracted core has {units[0]} Q1, {units[1]} Q2 and {units[2]} QD instances,"
             " not eight equal units to C2 and seven to DUMP"
         )
-    powers, negative, total = contributions(vectors, elements)
+    powers, negative, total = contributions(vectors, elements, match_elements)
     nf_printed = bench_nf(folder / "run.log")
     gain_squared = total / vectors["inoise_spectrum"] ** 2
     source = 4.0 * KT0 * SOURCE_OHM * gain_squared
@@ -435,7 +456,7 @@ def write_table(results):
         "# Written by sweeps/noise_contributors.py from",
         *["#   " + " ".join(noise_command(code)) for code in CODES],
         f"# Corner {CORNER}: tt, 2.0 V, 27 C. Figures come from the transistors, with lna_core",
-        "# extracted by Magic and output_match simulated from its schematic.",
+        "# and output_match extracted by Magic.",
         "# The contributions are those of the whole amplifier's first noise run in",
         "# benches/noise.sp (v(rfout) against Vs at 1.6 GHz), whose 50 ohm source and load",
         f"# are noiseless, at gain codes {' and '.join(map(str, CODES))}. share_codeN_pct is each group's",
@@ -444,7 +465,8 @@ def write_table(results):
         "# squared, between the two 50 ohm ports.",
         "# ngspice names each device's vector onoise_<letter>.<instance path>.<device>, and",
         "# its parts carry a further suffix. The extraction renumbers the core's devices,",
-        "# so they are grouped by model and nets in the run's cells.spice:",
+        "# and the output match's devices, so they are grouped by model and nets in the run's",
+        "# cells.spice:",
         *[
             line
             for group, words in GROUPS.items()
@@ -458,7 +480,7 @@ def write_table(results):
         ],
         f"# Q1 has {first['units'][0]} npn13g2 instances, the units to C2 {first['units'][1]} and the",
         f"# units to DUMP {first['units'][2]} in the extracted core. The input-stage copy of the deck",
-        "# (Xcoren, Xlen, Xomn and their bench elements) adds nothing to v(rfout).",
+        "# (Xcoren, Xlen, Xldn, Xloadn and their bench elements) adds nothing to v(rfout).",
     ]
     for code in CODES:
         for group, devices in results[code]["negative"].items():
@@ -524,7 +546,7 @@ def write_codes_table():
         *["#   " + " ".join(steps_command(corner)) for corner in CORNERS],
         "# Noise figure at 1.6 GHz of each gain code, referred to 290 K, from benches/noise_steps.sp",
         "# with a noiseless 50 ohm source and load. Figures come from the transistors, with",
-        "# lna_core extracted by Magic and output_match simulated from its schematic. Corners as",
+        "# lna_core and output_match extracted by Magic. Corners as",
         "# in signoff/lna.toml: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss,",
         "# 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C).",
         *failed,

@@ -56,3 +56,29 @@ def test_unit_counts():
     for index in range(7):
         core[f"q{index}"] = ("npn13g2", ["c2", "xst_bl2", "cx", "gnd"])
     assert contributors.unit_counts(core) == (1, 8, 1)
+
+
+# the output match as Magic extracts it
+MATCH = {
+    "x0": ("cap_cmim", ["dec", "gnd"]),
+    "x1": ("cap_cmim", ["rfout", "c2"]),
+    "x4": ("rppd", ["vcc", "dec", "gnd"]),
+    "x6": ("rppd", ["c2", "vcc", "gnd"]),
+}
+
+
+def test_output_match_elements_find_their_groups():
+    expected = {"x0": "decoupling", "x1": "Cout", "x4": "decoupling", "x6": "RL", "rfloat0": "extraction_ties"}
+    for name, group in expected.items():
+        print(f"{name}: {group}")
+        assert contributors.match_group(name, MATCH) == group
+
+
+def test_load_paths_in_the_noise_run():
+    chains = contributors.resistor_chains(CORE)
+    print("load coil and an output match device by their flattened paths")
+    assert contributors.group_of("r.xdut.xload.xll.r1", CORE, chains, MATCH) == "LL_loss"
+    assert contributors.group_of("r.xdut.xload.xom.x6.r1", CORE, chains, MATCH) == "RL"
+    assert contributors.group_of("r.xloadn.xll.r1", CORE, chains, MATCH) is None
+    with pytest.raises(contributors.ContributorError, match="lacks"):
+        contributors.group_of("r.xdut.xload.xom.x9.r1", CORE, chains, MATCH)

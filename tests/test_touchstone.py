@@ -55,7 +55,7 @@ def test_rows_read_back_with_skrf(tmp_path):
     header = output.read_text().splitlines()
     assert header[0].startswith("! Written by lna_meas/touchstone.py from ")
     assert "corner slow_hot" in header[1]
-    assert "extracted by Magic" in header[2] and "output_match from its schematic" in header[2]
+    assert "lna_core and output_match extracted by Magic" in header[2]
 
 
 def test_steps_sweep_of_one_code(tmp_path):
