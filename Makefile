@@ -106,9 +106,9 @@ $(LAYOUT)/output_match.gds: layout/output_match.tcl $(LAYOUT)/cells/done
 	  { echo "Magic failed, see $(LAYOUT)/output_match/magic.log"; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/output_match/magic.log"; exit 1; }
 
-# picture of the drawn core, committed with its generator
-layout-plot: $(LAYOUT)/lna_core.gds venv
-	python3 layout/plot.py $< doc/lna_core_layout.png
+# picture of the drawn blocks, committed with its generator
+layout-plot: $(LAYOUT)/lna_core.gds $(LAYOUT)/output_match.gds venv
+	python3 layout/plot.py $(LAYOUT)/lna_core.gds $(LAYOUT)/output_match.gds doc/layout.png
 
 # Python packages the project imports
 venv: $(VENV)/installed

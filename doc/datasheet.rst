@@ -694,7 +694,7 @@ with coils of Q 10 to 0.79 dB with coils of Q 30.
 Layout
 ------
 
-.. image:: lna_core_layout.png
+.. image:: layout.png
    :alt: lna_core layout
 
 lna_core is 101,415 um2 and passes the kit's DRC with zero errors and LVS
@@ -734,4 +734,4 @@ Every view is built from the sources of this tree:
      - the plots of this datasheet, from the Touchstone files and the
        sweeps' tables (doc/plots.py)
    * - `make layout-plot`
-     - doc/lna_core_layout.png from the built GDS
+     - doc/layout.png from the built GDS

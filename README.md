@@ -168,7 +168,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characte
 
 ## Layout
 
-![lna_core layout](doc/lna_core_layout.png)
+![lna_core and output_match layout](doc/layout.png)
 
 layout/lna_core.tcl draws the core in Magic. Every device cell comes from the kit's KLayout PCells (layout/devices.py, one PCell at a time) and is read into Magic with `gds readonly true`, except the MOS devices, which come from Magic's own generator. layout/bias.tcl draws the bias section, layout/steer.tcl the steering array and layout/control.tcl the unit controls, each as a cell of its own, and every strap is painted at explicit coordinates. The core passes the kit's DRC with zero errors and matches its schematic in LVS. Its area is 101,415 um2, against 68,936 um2 before the gain step, and its extracted wiring is 3,584 fF.
 
