@@ -1,5 +1,7 @@
 """Passives of the model read from the cells' netlist"""
 
+import re
+
 from lna_model import ModelError, netlist
 from lna_model.amplifier import Passive
 from lna_model.blocks import Probe
@@ -46,7 +48,7 @@ class Parts:
                 self.output_match.append((Passive("capacitor", a, b, netlist.value(device.parameters["c"])), None))
             elif device.model in ("rppd", "cap_cmim"):
                 kind = "resistor" if device.model == "rppd" else "capacitor"
-                probe = Probe(f"om_{device.name.replace('.', '_')}", device)
+                probe = Probe("om_" + re.sub(r"\W", "_", device.name), device)
                 self.probes.append(probe)
                 self.output_match.append((Passive(kind, a, b, 0.0), probe.label))
             else:
