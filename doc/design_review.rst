@@ -374,8 +374,8 @@ Gain-step mode
 
 The gain-step mode on transistors, its control logic and the redrawn core
 were reviewed after they landed, with a CI run on a clean clone and cases of
-the reviewer's own on the extracted core. Findings Q (a supply dip) and T (a
-strong out-of-band jammer) of that review are not repaired yet.
+the reviewer's own on the extracted core. Finding T (a strong out-of-band
+jammer) of that review is not repaired yet.
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +386,23 @@ strong out-of-band jammer) of that review are not repaired yet.
      - Failing case
      - Fix, or reason for none
      - Test or run
+   * - Q
+     - medium
+     - A dip of VCC from 2.1 V to 1.2 V for 1 us with 100 ns edges, EN and
+       VDD held, overstresses the common-base units on the recovery. The
+       reference stays on through the dip, so Q1 holds CX one Vbe below the
+       unit bases, which trail VCC through the divider and the B2 bypass
+       while C2 and DUMP rise with VCC. The largest VCE was 1.330 to 1.456 V
+       over the corners, 1.456 V at slow_cold.
+     - The B2 bypass (CB1 to CB3, 12.2 pF) has its bottom plates on VCC in
+       place of GND, so that B2 follows a fast step of VCC by about 0.76,
+       close to its DC slope of 0.8. On an EN edge VCC stands still, and the
+       bypass acts as before. The largest VCE over the dip is 1.134 to
+       1.202 V at codes 0 and 3, and over the 100 ns supply ramp 1.101 to
+       1.151 V, while the EN edges and the turn-on time did not move.
+     - brownout at every corner on the extracted core (vce_brownout_max_v,
+       the project's row vce_brownout, at codes 0 and 3); powerup, edges and
+       function at every corner
    * - R
      - medium
      - CI takes 146 min of CPU, 75 of them the function bench, whose 0.91 us

@@ -397,3 +397,51 @@ near 210 MHz. On the extracted core at the same point, QD's least VCB is
 +0.02 V, DUMP's mean 2.00 V, code 3's gain 1.5 dB and IM3 -34.0 dBm. The isolation is 30.6 dB at fast_cold and 32.6 dB
 at tt (steps bench). A 5 nH coil held DUMP higher but gave 28.7 dB of
 isolation on the schematic core.
+
+Common-base units overstressed on the recovery from a supply dip
+----------------------------------------------------------------
+
+A dip of VCC from 2.1 V to 1.2 V for 1 us with 100 ns edges, with EN and
+VDD held, put the common-base devices at a peak VCE of 1.456 V at slow_cold
+on the extracted core (brownout bench). Unlike a ramp from 0 V, the
+reference stays on through the dip, so Q1 keeps its current and holds CX
+one Vbe below the unit bases. B2 falls to 1.10 V in the dip and rises again
+only through the divider, about 2 kohm at B2, against the 12.2 pF bypass to
+GND and the 3.9 pF of the eight bases that hang on B2. At the end of the
+rising edge, on the schematic at slow_cold, B2 was still 0.28 V below its final 1.84 V and unit 0's base
+trailed it by another 56 mV, while C2 and DUMP were already at VCC through
+LL and Ld. The peak falls on the units that are off, the QD units at code 0
+and the QL units at code 3.
+
+B2's DC level follows VCC with a slope of about 0.8, set by R1 and the
+header against R2 and QD. The bottom plates of the bypass (CB1 to CB3) were
+moved from GND to VCC, so that 12.2 pF of the 16.1 pF at B2 now carries B2
+by 0.76 of a fast step of VCC and the divider makes up only the rest. On an
+EN edge VCC stands still, and the bypass holds B2 as before. A split with
+two of the three pieces on VCC, a share of 0.50, gave 1.280 V at slow_cold
+on the schematic, 20 mV inside the limit, and was not kept.
+
+In the layout the unit bypasses' bottom plates had reached GND through the
+bottom plates of the B2 bypass. They now drop onto the bottom plate of the
+first piece of DUMP's decoupling. The model reads B2's bypass from the
+netlist and holds it at AC ground whether it sits on GND or on VCC.
+
+The brownout bench runs the dip at codes 0 and 3 and prints every HBT's
+largest VCE, on the extracted core at 2.1 V:
+
+=========== ============== ==============
+corner      before (V)     after (V)
+=========== ============== ==============
+tt          1.355          1.134
+slow_cold   1.456          1.202
+slow_hot    1.417          1.145
+fast_cold   1.330          1.151
+=========== ============== ==============
+
+The largest VCE over the 100 ns supply ramp fell from 1.169 to 1.226 V to
+1.101 to 1.151 V (powerup). The largest VCE over the EN edges (1.132 to
+1.158 V) and the turn-on time (0.17 to 0.23 us) did not move. S21 moved by
+at most 0.02 dB and the noise figure at tt by 0.001 dB. S11 moved by up to
+0.43 dB (-18.64 to -18.21 dB at fast_cold), because B2 now reaches ground
+through the supply's decoupling, and its worst corner (slow_hot, -13.55 dB)
+did not get worse. The model's S21 error rose by at most 0.02 dB.

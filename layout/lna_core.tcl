@@ -242,6 +242,9 @@ foreach x $dump_x {
 }
 core_rect via4 25.0 -33.75 30.0 -32.25
 
+# unit bypasses' ground down onto the first piece's bottom plate
+core_rect metal5 26.0 1.0 30.0 6.5
+
 # seventh piece at the left edge over the channel, its top plate bridged to the first
 core_place cmim75 -99.4 -35.9
 core_rect metal6 -25.0 -31.0 17.3 -27.0

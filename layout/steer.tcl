@@ -227,7 +227,7 @@ proc steer::strap_x {net} {
     return [expr {$control_x + $control::width + 1.0 + 2.5 * $index}]
 }
 
-# Join the bottom plates of the unit bypasses on metal5 and run them to the B2 bypass
+# Join the bottom plates of the unit bypasses on metal5 along the bottom of the array
 proc steer::bypass_ground {} {
     variable lines
     variable cap_pitch_y
@@ -240,17 +240,17 @@ proc steer::bypass_ground {} {
             steer::rect metal5 $x -5.5 [expr {$x + 6.0}] $y
         }
     }
-    steer::rect metal5 -6.6 -5.5 105.0 -4.3
+    steer::rect metal5 -6.6 -5.5 84.0 -4.3
 }
 
-# Place the B2 bypass, top plates to the B2 strap and bottom plates to the GND strap
+# Place the B2 bypass, top plates to the B2 strap and bottom plates to the VCC strap
 proc steer::b2_bypass {} {
     variable b2_x
     variable b2_y
     variable b2_side
     lassign $b2_x left right
     set b2 [steer::strap_x B2]
-    set ground [steer::strap_x GND]
+    set vcc [steer::strap_x VCC]
     set previous ""
     foreach y $b2_y {
         foreach x $b2_x {
@@ -278,10 +278,10 @@ proc steer::b2_bypass {} {
         steer::rect via5 $b2 [expr {$tab_y - 0.9}] [expr {$b2 + 1.5}] [expr {$tab_y + 0.9}]
         steer::rect via4 $b2 [expr {$tab_y - 0.9}] [expr {$b2 + 1.5}] [expr {$tab_y + 0.9}]
 
-        # bottom plate out to the GND strap on metal5, clear of the B2 tab
-        set ground_y [expr {$y + 5.0}]
-        steer::rect metal5 [expr {$right + $b2_side}] [expr {$ground_y - 1.5}] [expr {$ground + 1.5}] [expr {$ground_y + 1.5}]
-        steer::rect via4 $ground [expr {$ground_y - 1.4}] [expr {$ground + 1.5}] [expr {$ground_y + 1.4}]
+        # bottom plate out to the VCC strap on metal5, clear of the B2 tab
+        set vcc_y [expr {$y + 5.0}]
+        steer::rect metal5 [expr {$right + $b2_side}] [expr {$vcc_y - 1.5}] [expr {$vcc + 1.5}] [expr {$vcc_y + 1.5}]
+        steer::rect via4 $vcc [expr {$vcc_y - 1.4}] [expr {$vcc + 1.5}] [expr {$vcc_y + 1.4}]
     }
 }
 

@@ -26,7 +26,9 @@ class Parts:
         self.c_dc = self.take("c_dc", netlist.between(core, "cap_cmim", "in", "b1"), required=True)
         self.c_be = self.take("c_be", netlist.between(core, "cap_cmim", "b1", "e1"))
         self.r_feed = self.take("r_feed", netlist.between(core, "rppd", "b1", "iref"), required=True)
-        self.c_b2 = self.take("c_b2", netlist.between(core, "cap_cmim", "b2", "gnd"), required=True)
+        # B2's bypass may sit on VCC, which the model holds at AC ground as it does GND
+        b2_bypass = netlist.between(core, "cap_cmim", "b2", "gnd") + netlist.between(core, "cap_cmim", "b2", "vcc")
+        self.c_b2 = self.take("c_b2", b2_bypass, required=True)
         if len(self.r_feed) != 1:
             raise ModelError(f"{CORE}: {len(self.r_feed)} resistors from B1 to IREF, expected one")
 

@@ -100,14 +100,18 @@ l=52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=B2}
-C {lab_pin.sym} 800 30 0 1 {name=l14 lab=GND}
+C {lab_pin.sym} 800 30 0 1 {name=l14 lab=VCC}
 T {1 of 3. 52 um (2,704 um2,
 under rule MIM.g) is
-4.06 pF. The three give
-12.2 pF, 11.0 pF at
-cap_bcs, above the 10 pF
-that keeps the common-base
-stage stable.} 760 50 0 0 0.15 0.15 {}
+4.06 pF, 12.2 pF in all.
+Bottom plates on VCC, so
+that B2 follows a step of
+VCC by 0.76 against its DC
+slope of 0.8 while Q1 is
+on. Kept to GND, B2 lagged
+a dip's recovery by 0.28 V
+and the units' VCE reached
+1.46 V at slow_cold.} 760 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CB2
 model=cap_cmim
 w=52e-6
@@ -115,8 +119,8 @@ l=52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l15 lab=B2}
-C {lab_pin.sym} 1000 30 0 1 {name=l16 lab=GND}
-T {2 of 3, 4.06 pF} 960 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 30 0 1 {name=l16 lab=VCC}
+T {2 of 3, 4.06 pF to VCC} 960 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CB3
 model=cap_cmim
 w=52e-6
@@ -124,8 +128,8 @@ l=52e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l17 lab=B2}
-C {lab_pin.sym} 1200 30 0 1 {name=l18 lab=GND}
-T {3 of 3, 4.06 pF} 1160 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 30 0 1 {name=l18 lab=VCC}
+T {3 of 3, 4.06 pF to VCC} 1160 50 0 0 0.15 0.15 {}
 T {Cascode node keeper} 0 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MKU
 l=10u
