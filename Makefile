@@ -9,13 +9,13 @@ XSCHEM_HOME := $(abspath build/xschem-home)
 LEAVES := cascode cb_steer bias_mirror cascode_bias level_up output_match
 CORE_LEAVES := cascode cb_steer bias_mirror cascode_bias level_up
 NETLIST := build/netlist
-BENCHES := sparam noise iip3 dc function edges reference_step powerup steps noise_steps logic
+BENCHES := sparam noise iip3 dc function edges reference_step powerup brownout steps noise_steps logic
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/output_match.toml
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_with_fast_passives fast_with_slow_passives
-CROSSING_BENCHES := sparam noise dc core_dc edges reference_step steps gain_change vdd_loss powerup
+CROSSING_BENCHES := sparam noise dc core_dc edges reference_step steps gain_change vdd_loss powerup brownout supply_impedance
 CROSSING_RUNS := build/crossings
 TOUCHSTONE := build/touchstone
 CORNERS := tt slow_cold slow_hot fast_cold
@@ -142,6 +142,7 @@ bench-tt: netlists layout logic venv
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	signoff sim signoff/lna_core.toml core_dc --corner tt --samples 0
+	signoff sim signoff/output_match.toml supply_impedance --corner tt --samples 0
 
 # each block's shortest bench once at each crossing, three runs at a time, outside CI
 crossings: netlists layout venv

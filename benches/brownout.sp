@@ -35,6 +35,7 @@ Cref0 iref0 0 0.5p
 Rsrc0 rfin0 0 50
 Xpad0 rfin0 0 cparasitic c=150f
 Xdut0 rfin0 rfout0 en0 iref0 vcc0 0 vdd0 u10 u20 u30 u40 u50 u60 u70 lna
+Xpadout0 rfout0 0 cparasitic c=150f
 Rload0 rfout0 0 50
 
 * amplifier at code 3
@@ -55,6 +56,7 @@ Cref3 iref3 0 0.5p
 Rsrc3 rfin3 0 50
 Xpad3 rfin3 0 cparasitic c=150f
 Xdut3 rfin3 rfout3 en3 iref3 vcc3 0 vdd3 u13 u23 u33 u43 u53 u63 u73 lna
+Xpadout3 rfout3 0 cparasitic c=150f
 Rload3 rfout3 0 50
 
 .save v(xdut0.xcore.cx) v(xdut0.e1) v(xdut0.c2) v(xdut0.dump) v(iref0) v(xdut0.xcore.bd)
