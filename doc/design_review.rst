@@ -420,3 +420,51 @@ jammer) of that review is not repaired yet.
        figures to within 0.02 dB.
      - CI on a clean clone (the README gives its times); function,
        gain_change and vdd_loss at every corner
+
+Pad plan
+--------
+
+The plan of the drawn output match and the RF pad protection was reviewed
+by reading and hand calculation before either block was built. S1 and S3
+are repaired with the drawn output match, below. S2, S4 and S5 belong to the
+ESD diodes at the two RF pads, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - high
+     - The coil model reached the benches only through output_match's
+       netlist. Once output_match is simulated from Magic's extraction,
+       which holds its own subcircuit alone, every deck with a coil stops.
+       Patching the include would leave the noise deck's input-stage half
+       without LL, so that the common-base units sit near 0.3 V of VCE and
+       the noise parameters come from a broken circuit with no row failing.
+       The model's netlist reader refused Magic's plain wiring capacitors.
+     - A subcircuit load in the top level holds LL and output_match, and the
+       amplifier, the noise deck's input-stage half and the model all use
+       it. models/coil.spice reaches every deck through the spice include
+       of each configuration (signoff, crossings and sweeps). The model
+       reads LL from load's parameter and takes plain capacitors. The noise
+       bench prints its input-stage half's operating point.
+     - noise at every corner (half_vce_q1_v and half_vce_cb_v, 0.96 and
+       1.02 V at tt); model at every corner on the extracted output match
+   * - S3
+     - medium
+     - RFOUT becomes a pad, but no bench carried its capacitance, which
+       moves S22, and the output match's re-centring would have missed it.
+     - Every bench that loads RFOUT, and the model, has 150 fF of pad
+       there. With the extracted output match in place of its 30 fF wire
+       estimates, LL is re-centred from 7.3 to 7.1 nH and Cout from 27 to
+       28 um (1.2 pF). S22 then lies under -12 dB at every corner and code,
+       fast_cold being the worst, and S21 peaks at 1.51 GHz at tt. A grid of
+       LL and Cout showed that the fast corner's S22 and the band's centre
+       pull apart, because the fast corner's lighter tank resonates higher.
+     - steps at every corner (s22_steps_max_db, the project's row s22);
+       sparam at tt (band_centre)

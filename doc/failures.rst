@@ -445,3 +445,13 @@ at most 0.02 dB and the noise figure at tt by 0.001 dB. S11 moved by up to
 0.43 dB (-18.64 to -18.21 dB at fast_cold), because B2 now reaches ground
 through the supply's decoupling, and its worst corner (slow_hot, -13.55 dB)
 did not get worse. The model's S21 error rose by at most 0.02 dB.
+
+Output match drawn with its TopVia1 stack unenclosed
+----------------------------------------------------
+
+The first drawing of the output match failed the kit's DRC with 51
+violations of TV1.d (TopMetal1 enclosure of TopVia1 at least 0.42 um). The
+strap that joins Rd's lower end to the Cdec top plates was painted exactly
+over the via stack, and Magic draws TopMetal1 only over the contact area.
+The strap now overlaps the stack by 0.5 um on every side, and the cell is
+DRC and LVS clean (signoff/output_match.toml).
