@@ -250,7 +250,7 @@ def plot_sparam(networks, sources, f0, out):
     axes[-1].xaxis.set_minor_formatter(NullFormatter())
     axes[-1].set_xlim(grid.start / 1e9, grid.stop / 1e9)
     axes[-1].set_xlabel("frequency (GHz)")
-    axes[0].set_title("S-parameters, extracted core")
+    axes[0].set_title("S-parameters, extracted core and output match")
     save(figure, out / "sparam.png", sources)
     for text in captions:
         caption("sparam.png", text)
@@ -387,7 +387,7 @@ def plot_codes(networks, sources, f0, out):
     axis.set_xlim(*CODES_SPAN_GHZ)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("S21 (dB)")
-    axis.set_title("S21 of each gain code, tt with the corners' spread shaded, extracted core")
+    axis.set_title("S21 of each gain code, tt with the corners' spread shaded, extracted blocks")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, title=f"at {f0 / 1e9:g} GHz", title_fontsize=8)
     save(figure, out / "s21_codes.png", sources)
