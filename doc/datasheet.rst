@@ -13,13 +13,16 @@ states 6 dB apart. At typical and at full gain the amplifier gives 18.0 dB
 with a noise figure of 1.09 dB from 6.9 mW at 2.0 V. EN turns every current
 off, and the part then draws under 0.12 uA.
 
-Every figure here comes from ngspice on lna_core extracted by Magic from its
-layout (capacitance only), with the output match simulated from its
-schematic, unless it is marked as the model's. The figures of the
-electrical characteristics, the gain states, the stability and the model
-come from `signoff run signoff/lna.toml` on this tree. The large-signal,
-EN-threshold and noise-contributor figures come from the generators of
-`make sweeps` on the same tree, and their tables are in sweeps/. The corners
+Every figure here comes from ngspice on lna_core and the output match
+extracted by Magic from their layouts (capacitance only), unless it is
+marked as the model's. The figures of the electrical characteristics, the
+gain states, the stability and the model come from `signoff run
+signoff/lna.toml` on this tree. The EN-threshold, noise-contributor and
+model-sweep figures come from the generators of `make sweeps` on the same
+tree, and their tables are in sweeps/. The large-signal figures come from
+the same generator on an earlier tree, before RFOUT had its bond pad, the
+output match was drawn and B2's bypass moved to VCC, and they were not run
+again. The corners
 are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V,
 -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD
 at 1.2, 1.08, 1.08 and 1.32 V. Typical is tt, and min and max are the
@@ -28,17 +31,17 @@ extremes of the four corners. The output is loaded with 50 ohm.
 Block diagram
 -------------
 
-The drawn unit is lna_core. The four coils (Lb, Le, the load coil LL and
-DUMP's feed coil Ld) are lumped models with a Q of 15 at 1.6 GHz, outside
-the core, and so is the rest of the output match. The control logic
-(lna_ctrl) is outside the core too.
+The drawn blocks are lna_core and output_match. The four coils (Lb, Le,
+the load coil LL and DUMP's feed coil Ld) are lumped models with a Q of 15
+at 1.6 GHz, outside the drawn blocks. The control logic (lna_ctrl) is
+outside them too.
 
 ::
 
     VCC ──(bond wire)──┬────────────┬─────────────┐
-                       LL (Q 15)    RL            Rd + Cdec to GND
-                       │            │
-                       C2 ──────────┴── Cout ── RFOUT
+                       LL (Q 15)    RL            Rd + Cdec to GND   output_match: RL, Cout,
+                       │            │                                Rd and Cdec (drawn)
+                       C2 ──────────┴── Cout ── RFOUT ── pad (150 fF)
     ┌──────────────── lna_core ─────────────────────────────────┐
     │  cb_steer: unit 0 and units 1 to 7, each 8 x npn13G2       │
     │    unit 0 and QLk: collector C2    QDk: collector DUMP     │
@@ -68,7 +71,8 @@ Ports
        DC-blocked inside the core
    * - RFOUT
      - output
-     - RF output into 50 ohm, DC-blocked by Cout
+     - RF output into 50 ohm, through the bond pad (150 fF); DC-blocked by
+       Cout
    * - EN
      - input
      - enable, active high, 0 to VCC
@@ -695,14 +699,27 @@ Layout
 ------
 
 .. image:: layout.png
-   :alt: lna_core layout
+   :alt: lna_core on the left and output_match on the right
 
-lna_core is 101,415 um2 and passes the kit's DRC with zero errors and LVS
-against its schematic. Q1's 14 units and the mirror's four reference units
+lna_core (left) is 101,415 um2 and passes the kit's DRC with zero errors
+and LVS against its schematic. Q1's 14 units and the mirror's four reference units
 share one column, with the reference units in rows 5, 8, 9 and 12. The
 steering array stands beside it in two stacks whose units have a common
 centroid. DUMP's 59 pF lies under the array. The pins IN, E1, C2, DUMP, EN,
 IREF, VCC, GND, VDD and U1 to U7 are labelled on metal in the top cell.
+
+output_match (right) is 29,664 um2 and is DRC and LVS clean too. The four
+Cdec pieces of 75 um, the largest that MIM.g allows, fill the lower part,
+with their bottom plates joined on Metal5 as GND and their top plates on
+TopMetal1 as DEC. Rd lies across their upper edge and RL beside it, with
+Cout to the right. Cout's bottom plate is C2 and its top plate RFOUT, so
+that its substrate capacitance loads the tank and not the 50 ohm port. The
+C2 and RFOUT straps are a few um long, and the cell adds 11.4 fF to C2 and
+4.4 fF to RFOUT in Magic's extraction. The pins C2, RFOUT, VCC and GND are
+labelled on metal. `signoff run signoff/output_match.toml` judges the cell
+alone: the largest impedance that VCC sees through the 1 nH bond wire and
+the damped decoupling, 0.1 to 10 GHz, is 7.2 to 8.4 ohm over the corners
+(limit 10 ohm, supply_impedance bench), peaking near 1.0 to 1.1 GHz.
 
 Making the views
 ----------------
@@ -716,8 +733,9 @@ Every view is built from the sources of this tree:
    * - Command
      - Writes
    * - `make`
-     - the netlists in build/netlist, build/layout/lna_core.gds and the
-       logic's simulation in build/logic
+     - the netlists in build/netlist, build/layout/lna_core.gds,
+       build/layout/output_match.gds and the logic's simulation in
+       build/logic
    * - `make test`
      - the tests, then `signoff run` on each configuration in signoff/
        (build/signoff/NAME/spec/values.csv and table.md hold the figures)

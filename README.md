@@ -2,19 +2,19 @@
 
 This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz, with a programmable gain step. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load, and it reaches the noise match and the power match at the same source impedance. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
 
-The common-base stage is an array of eight equal units that steers part of Q1's signal current away from the load, so S21 steps by 6 dB a code while the input match and the input stage's noise stay as they are. A control logic with a three-wire write port sets the code, and reset or a missing logic supply gives code 0, the specified state. The core (lna_core) is drawn in Magic from a Tcl script, and every figure below comes from its extracted netlist. The coils and the output match stay outside the drawn core, and the control logic is outside it too.
+The common-base stage is an array of eight equal units that steers part of Q1's signal current away from the load, so S21 steps by 6 dB a code while the input match and the input stage's noise stay as they are. A control logic with a three-wire write port sets the code, and reset or a missing logic supply gives code 0, the specified state. The core (lna_core) and the output match (output_match) are drawn in Magic, each from a Tcl script, and every figure below comes from their extracted netlists. The four coils (Lb, Le, the load coil LL and DUMP's feed coil Ld) are lumped models outside the drawn blocks, and the control logic is outside them too. RFIN and RFOUT each reach the outside through a bond pad.
 
 ```
  VCC ──(bond wire)──┬───────────────────────────────────────────┐
-                    │ output_match                    damped decoupling
+                    │         output_match (drawn)    damped decoupling
                     LL (coil, Q 15) ║ RL               Rd + Cdec (cap_cmim)
-                    │
-                    C2 ──── Cout ──── RFOUT (50 ohm)
+                    │                                   load = LL + output_match
+                    C2 ──── Cout ──── RFOUT ── pad (150 fF) ── 50 ohm
    ┌──────────────── lna_core (drawn unit) ─────────────────────────┐
    │ cb_steer   unit 0 + units 1..7 (QLk to C2, QDk to DUMP) on CX   │
    │            DUMP ◄── RD (47 ohm) + CD (59 pF) ◄── VCC            │
    │            bases ◄── switches ◄── B2, BOFF ◄── cascode_bias     │ header, R1, R2A + R2B, diode,
-   │                         ▲ SLk, SDk                              │ 12 pF bypass, keeper, RH + CHL/CHU
+   │                         ▲ SLk, SDk                              │ 12 pF bypass to VCC, keeper, RH + CHL/CHU
    │            level_up x 7 ◄── U1..U7, VDD                         │
    │ cascode    Q1 (14 x Nx=10) ║ Cbe                                │
    │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias_mirror ◄── IREF             │ 4 reference units, Rmatch, CL,
@@ -180,20 +180,20 @@ layout/rules.py measures two of the kit's rules again on the built GDS, with KLa
 
 ## Bias, enable and standby
 
-The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF of 9.6 pF and CF2 of 1.6 pF) are the reference loop's dominant pole. They also hold Q1 off on a fast supply ramp until the bases of the common-base units are up. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 19% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at the common-base units' current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in six pieces. BOFF, a tap on the lower leg of the divider 0.3 V below B2, is the off level of the steering array's bases.
+The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF of 9.6 pF and CF2 of 1.6 pF) are the reference loop's dominant pole. They also hold Q1 off on a fast supply ramp until the bases of the common-base units are up. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 19% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at the common-base units' current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in six pieces, with their bottom plates on VCC rather than GND. B2's DC level follows VCC with a slope of about 0.8, so a bypass to VCC carries B2 with a fast step of VCC and the divider makes up only the rest. With the bypass on GND, a dip of VCC from 2.1 to 1.2 V and back left B2 behind while C2 rose with VCC, and the common-base units reached 1.46 V on the recovery at slow_cold ("Review of the gain-step mode", finding Q). BOFF, a tap on the lower leg of the divider 0.3 V below B2, is the off level of the steering array's bases.
 
 EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin, which turns off the reference and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and the common-base units share the supply and none sees more than 1.05 V at 2.1 V. The standby current is leakage and the keeper's tens of nA, under 0.12 uA at every corner.
 
 B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. The base-emitter capacitance of the common-base units would carry CX up with B2 and overstress Q1. A reservoir of about 2.5 kohm (RH) in series with 3.0 pF takes that charge, and it carries no DC current. The 3.0 pF is split into 1.35 pF to GND (CHL) and 1.65 pF to VCC (CHU). On an EN edge VCC stands still and both halves hold CX. On a supply ramp they divide VCC, so CX follows about VCC / 2 while B2 and Q1 are still off and the common-base units do not take the whole supply. CHU is the larger half by about the rest of CX's capacitance to ground. The largest VCE of any HBT over a rising and a falling EN edge is 1.16 V at 2.1 V, and over a 100 ns supply ramp to 2.1 V with EN tied to the supply it is 1.23 V.
 
-Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. VDD comes from its source through 1 ohm, and U1 to U7 are held low through 1 kohm each (a logic output's resistance) except in the gain-step benches. The supply power counts the reference current at VCC and the current of VDD.
+Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm behind a bond pad of the same 150 fF. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. VDD comes from its source through 1 ohm, and U1 to U7 are held low through 1 kohm each (a logic output's resistance) except in the gain-step benches. The supply power counts the reference current at VCC and the current of VDD.
 
 ## Ports
 
 | pin | direction | description |
 |---|---|---|
 | RFIN | input | 50 ohm source through the bond pad, DC-blocked inside the core |
-| RFOUT | output | into 50 ohm, DC-blocked by Cout |
+| RFOUT | output | into 50 ohm through the bond pad, DC-blocked by Cout |
 | EN | input | 0 to VCC, active high; low turns every current off |
 | IREF | input | 100 uA reference current sunk into the pin |
 | VCC | supply | 1.9 to 2.1 V |
@@ -213,7 +213,7 @@ The project needs the EDA tools of this machine image on PATH (ngspice 45, Icaru
 On a fresh machine, each of these commands sets up what it needs (the netlists, the layout and a Python environment in `build/`) and runs:
 
 ```
-make            # the netlists, build/layout/lna_core.gds, build/logic/lna_ctrl.vvp and the Python environment
+make            # the netlists, build/layout/lna_core.gds and output_match.gds, build/logic/lna_ctrl.vvp and the Python environment
 make bench-tt   # the amplifier's benches at typical, one run each
 make test       # the measurement and layout-rule tests, then signoff run on every configuration
 make crossings  # the crossing runs outside CI, which rewrite doc/crossings.rst
@@ -234,9 +234,9 @@ CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pend
 | path | contents |
 |---|---|
 | `xschem/` | the six leaf cells (cascode, cb_steer, bias_mirror, cascode_bias, level_up, output_match) |
-| `netlist/` | the hand-written levels above: `lna_core.spice` and `lna.spice` |
+| `netlist/` | the hand-written levels above: `lna_core.spice` and `lna.spice` (with `load`, the load coil and the output match) |
 | `models/coil.spice` | the lumped coil with Q = 15 at 1.6 GHz |
-| `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`), its bias section (`bias.tcl`), its steering array (`steer.tcl`) and its unit controls (`control.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
+| `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`), its bias section (`bias.tcl`), its steering array (`steer.tcl`) and its unit controls (`control.tcl`), the Magic script of the output match (`output_match.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
 | `benches/` | the ngspice decks, and the generator of the function bench's write-port sources (`write_port.py`) |
 | `rtl/` | the gain-step control logic (`lna_ctrl.sv`) |
 | `tb/` | its Icarus testbenches, the model of the steering array and the runner of the bench `logic` (`run_logic.sh`) |
