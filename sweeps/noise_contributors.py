@@ -50,7 +50,7 @@ GROUPS = {
     "cascode_bias": (
         "divider (rppd from B2 to the header, from B2 to BOFF and from BOFF to BD), diode"
         " (npn13g2 on BD),"
-        " header (HV PMOS with gate ENB) and B2 bypass (cap_cmim from B2 to GND)"
+        " header (HV PMOS with gate ENB) and B2 bypass (cap_cmim from B2 to VCC)"
     ),
     "CX_keeper": "keeper (HV PMOS on CX), RH (rppd from CX) and CHL, CHU (cap_cmim from its far end)",
     "Cdc": "cap_cmim from IN to B1",
@@ -275,7 +275,7 @@ def core_group(name, elements, chains):
         capacitors = {
             frozenset({"in", "b1"}): "Cdc",
             frozenset({"b1", "e1"}): "Cbe",
-            frozenset({"b2", "gnd"}): "cascode_bias",
+            frozenset({"b2", "vcc"}): "cascode_bias",
         }
         if frozenset(plates) in capacitors:
             return capacitors[frozenset(plates)]

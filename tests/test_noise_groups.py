@@ -27,12 +27,13 @@ CORE = {
     "x13": ("rppd", ["boff", "bd", "gnd"]),
     "x14": ("cap_cmim", ["xst_bd6", "gnd"]),
     "x15": ("sg13_hv_nmos", ["enb", "en", "gnd", "gnd"]),
+    "x16": ("cap_cmim", ["b2", "vcc"]),
 }
 EXPECTED = {
     "x1": "Q2", "x2": "QD", "x3": "Q1", "x4": "unit_bases", "x5": "unit_bases",
     "x6": "level_shifters", "x7": "level_shifters", "x8": "DUMP_feed", "x9": "DUMP_feed",
     "x10": "CX_keeper", "x11": "CX_keeper", "x12": "CX_keeper", "x13": "cascode_bias",
-    "x14": "unit_bases", "x15": "EN_inverter",
+    "x14": "unit_bases", "x15": "EN_inverter", "x16": "cascode_bias",
 }
 
 
