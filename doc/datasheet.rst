@@ -9,8 +9,8 @@ stage's optimum source resistance onto 50 ohm, the emitter coil Le sets the
 real part of the input impedance to 50 ohm, and the base coil Lb tunes out
 the rest. The common-base stage is an array of eight equal units that
 steers part of the signal current away from the load, which gives four gain
-states 6 dB apart. At typical and at full gain the amplifier gives 18.0 dB
-with a noise figure of 1.09 dB from 6.9 mW at 2.0 V. EN turns every current
+states 6 dB apart. At typical and at full gain the amplifier gives 17.9 dB
+with a noise figure of 1.10 dB from 6.9 mW at 2.0 V. EN turns every current
 off, and the part then draws under 0.12 uA.
 
 Every figure here comes from ngspice on lna_core and the output match
@@ -158,9 +158,11 @@ Operating conditions and ratings
      - the same at code 3
 
 At DC the collector-emitter voltage of every HBT stays at or below 1.11 V at
-2.1 V at every corner, 1.05 V with EN low, 1.16 V over the EN edges, 1.23 V
-over a 100 ns supply ramp and 1.21 V through the gain changes 0 to 3 and 3
-to 0 (dc, edges, powerup and gain_change benches). The npn13G2's breakdown
+2.1 V at every corner, 1.05 V with EN low, 1.16 V over the EN edges, 1.15 V
+over a 100 ns supply ramp, 1.21 V through the gain changes 0 to 3 and 3 to
+0, and 1.20 V over a dip of VCC from 2.1 V to 1.2 V for 1 us with 100 ns
+edges, EN and VDD held, at codes 0 and 3 (dc, edges, powerup, gain_change
+and brownout benches). The npn13G2's breakdown
 warning level is 1.6 V.
 
 Electrical characteristics
@@ -180,32 +182,32 @@ named beside it.
      - Unit
      - Source, bench, worst corner
    * - S21 at 1.6 GHz
-     - 16.32
-     - 18.01
-     - 19.34
+     - 16.22
+     - 17.91
+     - 19.26
      - dB
      - extracted, sparam, slow_hot
    * - S11 at 1.6 GHz
-     - -22.95
-     - -22.95
-     - -13.49
+     - -23.44
+     - -23.44
+     - -13.57
      - dB
      - extracted, sparam, slow_hot
    * - S22 at 1.6 GHz
-     - -25.92
-     - -22.43
-     - -13.94
+     - -22.45
+     - -19.51
+     - -13.64
      - dB
      - extracted, sparam, fast_cold
    * - S12 at 1.6 GHz
-     - -43.90
-     - -43.25
-     - -42.88
+     - -44.57
+     - -43.66
+     - -43.13
      - dB
      - extracted, sparam, slow_hot
    * - Noise figure at 1.6 GHz, 290 K
-     - 0.77
-     - 1.09
+     - 0.78
+     - 1.10
      - 1.50
      - dB
      - extracted, noise, slow_hot
@@ -218,7 +220,7 @@ named beside it.
    * - Ropt of the input stage
      - 43.2
      - 49.0
-     - 56.2
+     - 56.3
      - ohm
      - extracted, noise
    * - Xopt of the input stage
@@ -228,15 +230,15 @@ named beside it.
      - ohm
      - extracted, noise
    * - Input IP3, tones at 1.60 and 1.64 GHz
-     - -8.45
-     - -8.28
-     - -7.96
+     - -8.52
+     - -8.32
+     - -7.97
      - dBm
      - extracted, iip3 at -30 dBm per tone, fast_cold
    * - Input IP3, model estimate
-     - -11.21
-     - -10.44
-     - -9.48
+     - -11.25
+     - -10.46
+     - -9.50
      - dBm
      - model, model
    * - Supply current, no signal
@@ -253,7 +255,7 @@ named beside it.
      - extracted, dc (max at 2.1 V, fast_cold)
    * - Lowest Rollett K, 0.1 to 10 GHz
      - 5.66
-     - 6.88
+     - 6.87
      -
      -
      - extracted, sparam, slow_cold
@@ -282,8 +284,8 @@ named beside it.
      - uA
      - extracted, dc
 
-Over 30 fixed-seed mismatch samples at tt, S21 lies between 17.75 and
-18.30 dB, the noise figure between 1.08 and 1.11 dB and the supply power
+Over 30 fixed-seed mismatch samples at tt, S21 lies between 17.66 and
+18.19 dB, the noise figure between 1.08 and 1.11 dB and the supply power
 between 6.56 and 7.23 mW. The input stage is the core with Le and the
 output match, driven at IN, and its noise parameters come from a fit of six
 .noise runs at different source impedances. The noise figure refers to the
@@ -293,12 +295,13 @@ of that source added.
 .. image:: sparam.png
    :alt: S11, S21 and S22 against frequency at every corner, extracted core
 
-S21 peaks at 1.51 GHz at tt (1.44 to 1.59 GHz over the corners), 0.15 dB
-above its value at 1.6 GHz. It is 11.0 dB at 0.9 GHz and 11.9 dB at 2.4 GHz
-at tt (10.3 to 13.4 dB and 9.3 to 14.5 dB over the corners), so the
+S21 peaks at 1.51 GHz at tt (1.44 to 1.60 GHz over the corners), 0.12 dB
+above its value at 1.6 GHz. It is 11.2 dB at 0.9 GHz and 12.0 dB at 2.4 GHz
+at tt (10.5 to 13.5 dB and 9.4 to 14.7 dB over the corners), so the
 amplifier gives little selectivity of its own and the receiver's filtering
 must come from elsewhere. S22 is worst at fast_cold, where the load's
-resonance moves up to 1.59 GHz.
+resonance moves up to 1.60 GHz. RFOUT's bond pad (150 fF) is part of the
+output match: LL (7.1 nH) and Cout (about 1.2 pF) were re-centred for it.
 
 Stability
 ---------
@@ -315,13 +318,13 @@ K falls at 10 GHz and the largest delta at 0.1 GHz at every corner:
      - Lowest K
      - Largest delta
    * - tt
-     - 6.88
+     - 6.87
      - 0.977
    * - slow_cold
      - 5.66
      - 0.975
    * - slow_hot
-     - 7.61
+     - 7.60
      - 0.969
    * - fast_cold
      - 6.22
@@ -329,7 +332,7 @@ K falls at 10 GHz and the largest delta at 0.1 GHz at every corner:
 
 delta approaches 1 only at 0.1 GHz, where both ports reflect through their
 DC blocks and the loss alone keeps it below 1. In the band it is small: the
-model gives 0.024 to 0.050 at 1.6 GHz.
+model gives 0.025 to 0.044 at 1.6 GHz.
 
 Gain states
 -----------
@@ -351,35 +354,35 @@ guide (doc/control_logic.rst).
      - NF over corners (dB)
      - Source
    * - 0
-     - 18.01
-     - 16.32 to 19.34
-     - 1.09
-     - 0.77 to 1.50
+     - 17.91
+     - 16.22 to 19.26
+     - 1.10
+     - 0.78 to 1.50
      - extracted, steps and noise_steps
    * - 1
-     - 11.65
-     - 10.11 to 12.77
-     - 2.14
-     - 1.59 to 2.86
+     - 11.56
+     - 10.00 to 12.70
+     - 2.15
+     - 1.60 to 2.86
      - extracted, steps and noise_steps
    * - 2
-     - 5.80
-     - 4.24 to 6.93
-     - 3.88
-     - 3.01 to 4.96
+     - 5.69
+     - 4.13 to 6.85
+     - 3.89
+     - 3.02 to 4.98
      - extracted, steps and noise_steps
    * - 3
-     - -0.12
-     - -1.69 to 1.03
-     - 6.51
-     - 5.28 to 7.95
+     - -0.23
+     - -1.80 to 0.94
+     - 6.53
+     - 5.29 to 7.98
      - extracted, steps and noise_steps
 
 The largest step error, the magnitude of S21(code) - S21(code 0) + 6.02 dB x
-code, is 0.55 dB (fast_cold), and 0.49 dB in 30 mismatch samples at tt. S11
-stays at or below -13.49 dB in every code and corner, K above 5.66 and delta
-below 0.981 from 0.1 to 10 GHz. DUMP's share of C2's voltage lies 30.6 to
-34.3 dB below code 3's own signal. A change of code settles to within 0.5 dB
+code, is 0.53 dB (fast_cold), and 0.48 dB in 30 mismatch samples at tt. S11
+stays at or below -13.57 dB and S22 at or below -11.93 dB in every code and
+corner, K above 5.66 and delta below 0.981 from 0.1 to 10 GHz. DUMP's share
+of C2's voltage lies 30.5 to 34.1 dB below code 3's own signal. A change of code settles to within 0.5 dB
 in 43 ns at most, and writing a code then removing VDD returns S21 to code
 0's within 0.003 dB (function, gain_change and vdd_loss benches).
 
@@ -536,7 +539,7 @@ Noise contributors
 
 At tt, the output noise power of the whole amplifier divides as below
 (sweeps/noise_contributors_tt.txt, from the noise bench at codes 0 and 3,
-whose totals give the bench's noise figures of 1.094 and 6.506 dB). At
+whose totals give the bench's noise figures of 1.095 and 6.525 dB). At
 code 0 the loss of the base coil dominates, so a coil of higher Q than 15
 lowers the noise figure first. At code 3 the common-base units on C2
 dominate, because they carry the partition noise of the split.
@@ -550,11 +553,11 @@ dominate, because they carry the partition noise of the split.
      - Code 3 (%)
      - Note
    * - Lb, series loss
-     - 48.7
+     - 48.6
      - 4.0
      - the base coil at Q 15
    * - Q1
-     - 23.5
+     - 23.4
      - 1.9
      - shot noise of Ic and Ib and thermal noise of rb and re, 14 units
    * - Rfeed
@@ -563,11 +566,11 @@ dominate, because they carry the partition noise of the split.
      - the 5 kohm base feed from the reference node
    * - Unit 0 and the QL units
      - 6.3
-     - 55.4
+     - 55.0
      - the common-base units to C2, with the partition noise
    * - RL
      - 2.9
-     - 15.8
+     - 15.7
      - the load resistor across LL
    * - Le, series loss
      - 1.8
@@ -575,23 +578,23 @@ dominate, because they carry the partition noise of the split.
      -
    * - Rd and Cdec
      - 1.1
-     - 5.9
+     - 6.1
      - the damped supply decoupling
    * - LL, series loss
      - 1.0
-     - 5.3
+     - 5.5
      -
    * - QD units
      - 0.0
      - 5.5
      - the common-base units to DUMP
    * - Unit bases
-     - 0.3
+     - 0.4
      - 3.8
      - the base switches and their bypasses
    * - DUMP's feed
      - 0.2
-     - 0.9
+     - 1.0
      - RD, CD and Ld
    * - every other device
      - 1.0
@@ -640,47 +643,47 @@ the coils, the pad and the output match by scikit-rf. The model bench of
      - slow_hot
      - fast_cold
    * - S21, model (dB)
-     - 18.21
-     - 19.05
-     - 16.42
-     - 19.52
+     - 18.12
+     - 18.96
+     - 16.33
+     - 19.44
    * - S21, extracted (dB)
-     - 18.01
-     - 18.81
-     - 16.32
-     - 19.34
+     - 17.91
+     - 18.71
+     - 16.22
+     - 19.26
    * - Largest S21 error over codes 0 to 3 (dB)
      - 0.21
      - 0.24
-     - 0.14
+     - 0.15
      - 0.25
    * - S11, model (dB)
-     - -26.06
-     - -19.00
-     - -14.21
-     - -16.03
+     - -26.40
+     - -19.10
+     - -14.23
+     - -15.91
    * - Noise figure, model (dB)
      - 1.08
      - 0.85
-     - 1.46
-     - 0.76
+     - 1.47
+     - 0.77
    * - Noise figure at code 3, model and extracted (dB)
-     - 6.60, 6.51
-     - 5.85, 6.00
-     - 7.15, 7.95
-     - 5.36, 5.28
+     - 6.59, 6.53
+     - 5.80, 6.02
+     - 7.18, 7.98
+     - 5.40, 5.29
    * - Ropt of the input stage, model (ohm)
-     - 50.8
-     - 48.3
-     - 44.0
+     - 50.7
+     - 48.4
+     - 44.1
      - 58.5
    * - Noise figure with a 10 dB, 10 dB next stage, model (dB)
      - 1.52
-     - 1.23
-     - 2.05
+     - 1.24
+     - 2.07
      - 1.11
 
-The model's S21 lies within 0.25 dB of the extracted transistors at every
+The model's S21 lies within 0.26 dB of the extracted transistors at every
 corner and code, which the rows model_s21 and model_s21_steps hold to
 0.5 dB. Its noise figure at the low codes reads up to 0.8 dB low at
 slow_hot, where Q1's beta falls to about 300. The plots below come from

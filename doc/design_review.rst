@@ -462,8 +462,10 @@ ESD diodes at the two RF pads, which are not built yet.
      - Every bench that loads RFOUT, and the model, has 150 fF of pad
        there. With the extracted output match in place of its 30 fF wire
        estimates, LL is re-centred from 7.3 to 7.1 nH and Cout from 27 to
-       28 um (1.2 pF). S22 then lies under -12 dB at every corner and code,
-       fast_cold being the worst, and S21 peaks at 1.51 GHz at tt. A grid of
+       28 um (1.2 pF). S22 then lies at or below -11.93 dB at every corner
+       and code, code 1 at fast_cold being the worst, 0.07 dB short of the
+       -12 dB aim and inside the -10 dB row, and S21 peaks at 1.51 GHz at
+       tt. A grid of
        LL and Cout showed that the fast corner's S22 and the band's centre
        pull apart, because the fast corner's lighter tank resonates higher.
      - steps at every corner (s22_steps_max_db, the project's row s22);

@@ -27,88 +27,94 @@ The common-base stage is an array of eight equal units that steers part of Q1's 
 
 ## Gain states
 
-Every figure in this table is from the extracted core at typical (tt, 2.0 V, 27 C). S21 comes from the steps bench of `signoff run signoff/lna.toml` on this tree, and the noise figures from `signoff sim signoff/lna.toml noise_steps` at each corner on the same tree. S21 is at 1.6 GHz, and the noise figure is referred to 290 K. Code 0 is the state that the specification's rows bind.
+Every figure in this table is from the extracted blocks at typical (tt, 2.0 V, 27 C). S21 comes from the steps bench of `signoff run signoff/lna.toml` on this tree, and the noise figures from the noise_steps bench of the same run. S21 is at 1.6 GHz, and the noise figure is referred to 290 K. Code 0 is the state that the specification's rows bind.
 
 | code | units to C2 | S21 (dB) | noise figure (dB) | source |
 |---|---|---|---|---|
-| 0 | 8 | 18.01 | 1.09 | extracted, steps and noise_steps |
-| 1 | 4 | 11.65 | 2.14 | extracted, steps and noise_steps |
-| 2 | 2 | 5.80 | 3.88 | extracted, steps and noise_steps |
-| 3 | 1 | -0.12 | 6.51 | extracted, steps and noise_steps |
+| 0 | 8 | 17.91 | 1.10 | extracted, steps and noise_steps |
+| 1 | 4 | 11.56 | 2.15 | extracted, steps and noise_steps |
+| 2 | 2 | 5.69 | 3.89 | extracted, steps and noise_steps |
+| 3 | 1 | -0.23 | 6.53 | extracted, steps and noise_steps |
 
-S11 at 1.6 GHz is -22.95 dB at code 0 and no worse at any other code at tt (extracted, steps). Over the corners the worst S11 of any code is -13.49 dB (slow_hot), and at fast_cold it rises from -18.64 dB at code 0 to -14.84 dB in the worst code.
+S11 at 1.6 GHz is -23.44 dB at code 0 and no worse at any other code at tt (extracted, steps). Over the corners the worst S11 of any code is -13.57 dB (slow_hot, code 0), and at fast_cold it rises from -18.07 dB at code 0 to -14.80 dB at code 3. S22 is at most -16.5 dB in every code at tt and at most -11.93 dB over every code and corner (fast_cold, code 1).
 
-Only the share of Q1's collector current that reaches C2 changes with the code. The noise figure rises in the low codes, because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The project's stretch row nf_code3 prints code 3 against the specification's 2.5 dB, which binds code 0 alone. It is unmet (5.28 to 7.95 dB over the corners) and gates nothing.
+Only the share of Q1's collector current that reaches C2 changes with the code. The noise figure rises in the low codes, because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The project's stretch row nf_code3 prints code 3 against the specification's 2.5 dB, which binds code 0 alone. It is unmet (5.29 to 7.98 dB over the corners) and gates nothing.
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` on this tree, with lna_core extracted by Magic from build/layout/lna_core.gds (capacitance only, as the kit's extraction gives it) and output_match simulated from its schematic. signoff's tables call these rows "met on the schematic" because output_match is not drawn, while the run folders' cells.spice shows the core "extracted by Magic". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows is taken at code 0.
+Every figure in this section comes from `signoff run signoff/lna.toml` on this tree (18 min 5 s on 8 cores with `-j 6`), unless its row names `signoff run signoff/lna_core.toml` or `signoff run signoff/output_match.toml`. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 12 | 18.01 | 18.81 | 16.32 | 19.34 | extracted, sparam |
-| S11 at 1.6 GHz (dB) | at most -10 | -22.95 | -18.13 | -13.49 | -18.64 | extracted, sparam |
-| lowest K, 0.1 to 10 GHz | above 1 | 6.88 | 5.66 | 7.61 | 6.22 | extracted, sparam |
+| S21 at 1.6 GHz (dB) | at least 12 | 17.91 | 18.71 | 16.22 | 19.26 | extracted, sparam |
+| S11 at 1.6 GHz (dB) | at most -10 | -23.44 | -18.32 | -13.57 | -18.07 | extracted, sparam |
+| lowest K, 0.1 to 10 GHz | above 1 | 6.87 | 5.66 | 7.60 | 6.22 | extracted, sparam |
 | largest delta, 0.1 to 10 GHz | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, sparam |
-| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.09 | 0.87 | 1.50 | 0.77 | extracted, noise |
-| noise figure, stretch (dB) | at most 1.8 at tt | 1.09 | | | | extracted, noise |
-| IIP3 (dBm) | at least -16 | -8.28 | -8.07 | -7.96 | -8.45 | extracted, iip3 |
+| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.10 | 0.87 | 1.50 | 0.78 | extracted, noise |
+| noise figure, stretch (dB) | at most 1.8 at tt | 1.10 | | | | extracted, noise |
+| IIP3 (dBm) | at least -16 | -8.32 | -8.10 | -7.97 | -8.52 | extracted, iip3 |
 | supply power with VDD (mW) | at most 10 at tt | 6.89 | | | | extracted, dc |
 | largest HBT VCE at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, dc |
 | largest HBT VCE with EN low at 2.1 V (V) | at most 1.3 | 1.050 | 1.050 | 1.051 | 1.050 | extracted, dc |
 | largest HBT VCE over the EN edges at 2.1 V (V) | at most 1.3 | 1.150 | 1.151 | 1.131 | 1.158 | extracted, edges |
-| largest HBT VCE over a 100 ns supply ramp to 2.1 V (V) | at most 1.3 | 1.186 | 1.195 | 1.226 | 1.169 | extracted, powerup |
-| largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, core_dc |
-| transient gain after the EN edge and two writes (dB) | at least 12 | 17.94 | 18.75 | 16.25 | 19.28 | extracted, function |
+| largest HBT VCE over a 100 ns supply ramp to 2.1 V (V) | at most 1.3 | 1.132 | 1.137 | 1.151 | 1.101 | extracted, powerup |
+| largest HBT VCE over a dip of VCC from 2.1 to 1.2 V, codes 0 and 3 (V) | at most 1.3 | 1.134 | 1.202 | 1.145 | 1.151 | extracted, brownout |
+| largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, core_dc of lna_core.toml |
+| transient gain after the EN edge and two writes (dB) | at least 12 | 17.85 | 18.66 | 16.15 | 19.20 | extracted, function |
 | turn-on, EN edge to 5% (us) | at most 5 | 0.18 | 0.23 | 0.20 | 0.17 | extracted, function |
-| reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 18.7 | extracted, reference_step |
-| largest step error (dB) | at most 1 | 0.33 | 0.36 | 0.19 | 0.55 | extracted, steps |
-| worst S11 over the codes (dB) | at most -10 | -22.95 | -18.13 | -13.49 | -14.84 | extracted, steps |
-| lowest K over the codes | above 1 | 6.88 | 5.66 | 7.61 | 6.22 | extracted, steps |
+| reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 18.8 | extracted, reference_step |
+| largest step error (dB) | at most 1 | 0.33 | 0.36 | 0.19 | 0.53 | extracted, steps |
+| worst S11 over the codes (dB) | at most -10 | -23.44 | -18.32 | -13.57 | -14.80 | extracted, steps |
+| worst S22 over the codes (dB) | at most -10 | -16.54 | -18.42 | -17.54 | -11.93 | extracted, steps |
+| lowest K over the codes | above 1 | 6.87 | 5.66 | 7.60 | 6.22 | extracted, steps |
 | largest delta over the codes | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, steps |
-| largest HBT VCE through codes 0 to 3 to 0 at 2.1 V (V) | at most 1.3 | 1.151 | 1.207 | 1.133 | 1.193 | extracted, gain_change |
-| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0000 | 0.0010 | 0.0026 | 0.0009 | extracted, vdd_loss |
+| largest HBT VCE through codes 0 to 3 to 0 at 2.1 V (V) | at most 1.3 | 1.149 | 1.206 | 1.132 | 1.191 | extracted, gain_change |
+| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0007 | 0.0014 | 0.0030 | 0.0013 | extracted, vdd_loss |
 | logic testbench failures | 0 | 0 | | | | RTL, logic |
 | logic outputs unknown after reset | 0 | 0 | | | | RTL, logic |
 | routed logic, worst setup and hold slack (ns) | at least 0 | 9.74, 0.14 | | | | routed, flow |
 | routed logic, violations after detailed routing | 0 | 0 | | | | routed, flow |
 | logic testbench failures on the routed netlist | 0 | 0 | | | | gates, flow |
-| Ropt of the input stage (ohm) | 45 to 55 at tt | 48.95 | | | | extracted, noise |
+| Ropt of the input stage (ohm) | 45 to 55 at tt | 48.99 | | | | extracted, noise |
 | frequency of S21's peak (GHz) | 1.5 to 1.7 at tt | 1.51 | | | | extracted, sparam |
-| farthest N+ point from a substrate tie (um) | at most 20 | 2.10 | | | | layout, layout_rules |
-| spaces below the wide-metal rules | 0 | 0 | | | | layout, layout_rules |
-| model S21 error (dB) | at most 0.5 | 0.21 | 0.24 | 0.10 | 0.18 | model against extracted, model |
-| model S11 at 1.6 GHz (dB) | at most -10 | -26.06 | -19.00 | -14.21 | -16.03 | model, model |
-| model S21 error over the codes (dB) | at most 0.5 | 0.21 | 0.24 | 0.14 | 0.25 | model against extracted, model |
+| largest \|Z\| that VCC sees, 0.1 to 10 GHz (ohm) | at most 10 | 7.67 | 7.17 | 7.18 | 8.37 | extracted output match, supply_impedance of output_match.toml |
+| farthest N+ point from a substrate tie (um) | at most 20 | 2.10 | | | | layout, layout_rules of lna_core.toml |
+| spaces below the wide-metal rules | 0 | 0 | | | | layout, layout_rules of lna_core.toml |
+| model S21 error (dB) | at most 0.5 | 0.21 | 0.24 | 0.11 | 0.19 | model against extracted, model |
+| model S11 at 1.6 GHz (dB) | at most -10 | -26.40 | -19.10 | -14.23 | -15.91 | model, model |
+| model S21 error over the codes (dB) | at most 0.5 | 0.21 | 0.24 | 0.15 | 0.25 | model against extracted, model |
 
-The rows of the reference loop, the EN edges, the supply ramp, the disabled state, the gain step, the VDD loss, the model's S11 and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted core. S21 stayed between 17.75 and 18.30 dB, the noise figure between 1.082 and 1.107 dB, the supply power between 6.56 and 7.23 mW (limit 10 mW), and the largest step error between 0.16 and 0.49 dB (limit 1 dB).
+The rows of the reference loop, the EN edges, the supply ramp, the supply dip, the disabled state, the gain step, S22, the VDD loss, the supply impedance, the model's S11 and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted blocks. S21 stayed between 17.66 and 18.19 dB, the noise figure between 1.084 and 1.108 dB, the supply power between 6.56 and 7.23 mW (limit 10 mW), and the largest step error between 0.16 and 0.48 dB (limit 1 dB).
 
-The benches print more figures than the rows judge. These come from the same run, on the extracted core.
+The benches print more figures than the rows judge. These come from the same run of signoff/lna.toml, on the extracted blocks.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
-| Ropt of the input stage (ohm) | 49.0 | 47.6 | 43.2 | 56.2 | noise |
+| Ropt of the input stage (ohm) | 49.0 | 47.7 | 43.2 | 56.3 | noise |
 | Xopt of the input stage (ohm) | 77.4 | 70.8 | 72.8 | 79.7 | noise |
 | NFmin of the input stage (dB) | 0.50 | 0.37 | 0.76 | 0.31 | noise |
-| S22 at 1.6 GHz (dB) | -22.4 | -25.9 | -23.5 | -13.9 | sparam |
-| frequency of S21's peak (GHz) | 1.51 | 1.44 | 1.44 | 1.59 | sparam |
-| S21 at 0.9 and 2.4 GHz (dB) | 11.0, 11.9 | 13.4, 12.6 | 10.3, 9.3 | 11.7, 14.5 | sparam |
+| S22 at 1.6 GHz, code 0 (dB) | -19.5 | -22.5 | -20.7 | -13.6 | sparam |
+| frequency of S21's peak (GHz) | 1.51 | 1.44 | 1.44 | 1.60 | sparam |
+| S21 at 0.9 and 2.4 GHz (dB) | 11.2, 12.0 | 13.5, 12.7 | 10.5, 9.4 | 11.9, 14.7 | sparam |
 | frequency of the lowest K (GHz) | 10 | 10 | 10 | 10 | sparam |
-| S21 at codes 1, 2 and 3 (dB) | 11.65, 5.80, -0.12 | 12.43, 6.62, 0.76 | 10.11, 4.24, -1.69 | 12.77, 6.93, 1.03 | steps |
-| DUMP's share of C2 below code 3's signal (dB) | 32.6 | 33.9 | 34.3 | 30.6 | steps |
+| S21 at codes 1, 2 and 3 (dB) | 11.56, 5.69, -0.23 | 12.33, 6.52, 0.65 | 10.00, 4.13, -1.80 | 12.70, 6.85, 0.94 | steps |
+| DUMP's share of C2 below code 3's signal (dB) | 32.5 | 33.8 | 34.1 | 30.5 | steps |
+| largest HBT VCE over the supply dip at code 0 and at code 3 (V) | 1.134, 1.133 | 1.202, 1.201 | 1.145, 1.145 | 1.151, 1.149 | brownout |
 | Q1's least VCE through the code changes at 1.9 V (V) | 0.81 | 0.76 | 0.82 | 0.78 | gain_change |
 | settling after a code change, to 0.5 dB (ns) | 28 | 32 | 35 | 23 | gain_change |
-| gain at code 3 in the whole circuit (dB) | -0.19 | 0.68 | -1.77 | 0.96 | function |
+| gain at code 3 in the whole circuit (dB) | -0.31 | 0.57 | -1.88 | 0.88 | function |
 | settling after SEN, code 3 and code 0 (ns) | 32, 30 | 36, 33 | 39, 43 | 25, 21 | function |
 | VDD's static current at code 0 (uA) | 0.0002 | 0.0000 | 0.0001 | 0.0003 | dc |
 | supply current with EN low (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
-| overshoot of the supply current at turn-on (%) | 1.7 | 0.9 | 0.3 | 4.6 | function |
+| overshoot of the supply current at turn-on (%) | 1.6 | 0.9 | 0.2 | 4.6 | function |
 
-Ropt is held within 10% of 50 ohm at typical, where it is 48.9 ohm. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks. The gain change is read at 2.1 V, and the level shifters flip at slow_cold there with VDD at 1.08 V. The output match was re-centred on the band (finding J): LL is 7.3 nH, RL 374 ohm and Cout 1.10 pF, and S21 now peaks at 1.51 GHz at tt, held between 1.5 and 1.7 GHz by the project's row band_centre. The noise match is held by the row ropt (Ropt within 10% of 50 ohm at tt).
+Ropt is held within 10% of 50 ohm at typical, where it is 49.0 ohm. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks. The gain change is read at 2.1 V, and the level shifters flip at slow_cold there with VDD at 1.08 V. The noise match is held by the row ropt (Ropt within 10% of 50 ohm at tt).
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted core, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
+The output match was re-centred twice. On the band (finding J of "Review of the drawn core"), LL went to 7.3 nH, RL to 374 ohm and Cout to 1.10 pF. Then RFOUT became a bond pad of 150 fF and the output match was drawn (finding S3 of "Review of the pad plan"): with the pad and the extracted output match in place of its wire estimates, LL is 7.1 nH and Cout 28 um square (about 1.2 pF), while RL stays 374 ohm. S21 peaks at 1.51 GHz at tt, held between 1.5 and 1.7 GHz by the project's row band_centre. S22 over the four codes is at most -11.93 dB, at code 1 at fast_cold (code 0 gives -13.64 dB there), which meets the row s22 (-10 dB) but not its aim of -12 dB by 0.07 dB. A grid of LL and Cout showed that the fast corner's S22 and the band's centre pull apart, because the fast corner's lighter tank resonates higher.
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows included, but it ends in SIGNOFF OPEN, because one fault entry is a listed miss in `signoff/pending`, which CI prints with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is no longer caught by S11 (-10.45 dB at fast_cold) since the load was re-centred, and it is caught by the project's row ropt (Ropt 72.3 ohm at tt) and by the model's S11. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted blocks, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step, supply-dip and supply-impedance rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
+
+`signoff run signoff/lna_core.toml` and `signoff run signoff/output_match.toml` end in SIGNOFF PASS, and so do their `--release` runs on this tree. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows included, but it ends in SIGNOFF OPEN, because one fault entry is a listed miss in `signoff/pending`, which CI prints with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is no longer caught by S11 (-10.19 dB at fast_cold) since the load was re-centred, and it is caught by the project's row ropt (Ropt 72.4 ohm at tt) and by the model's S11 (-9.35 dB at fast_cold). For the same reason `signoff run --release signoff/lna.toml` was not run: the release bars allow nothing open. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS of lna_core, and Cout's top plate left off RFOUT by LVS of output_match.
 
 ## Gain step
 
@@ -141,28 +147,28 @@ A write of code 3 is the byte 0x13, and a write of code 0 is 0x10. [doc/control_
 
 The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 (the whole steering array) are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and the pad is its capacitance. scikit-rf cascades the pad with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
 
-The model takes the gain code. Code n sends a share s = 2^-n of the common-base stage's signal current to C2 and the rest to DUMP, which the model holds at AC ground. Because each unit's shot noise is its own while Q1 holds their sum, the split adds a partition noise current of 2qI s(1 - s) between C2 and DUMP, with I the collector current of Q1, and Le does not degenerate it ("Review of the gain-step plan", finding P5). The units' own base resistances add s(1 - s) times the collector noise that Q2's rb and re give with its emitter held. C2's voltage reaches the bases of the units on C2 but not those on DUMP, so it steers a current s(1 - s) gm2 k v(C2) from C2 to DUMP. The base coupling k is fitted to the core's three-port at code 1 with every other element held. Each of these terms is zero at s = 1, so code 0 gives exactly the model of a single common-base device. DUMP's residual coupling to C2 is left out. The steps bench puts it 32 to 36 dB below code 3's signal, and the model's S21 at code 3 lies within 0.2 dB of the transistors' without it.
+The model takes the gain code. Code n sends a share s = 2^-n of the common-base stage's signal current to C2 and the rest to DUMP, which the model holds at AC ground. Because each unit's shot noise is its own while Q1 holds their sum, the split adds a partition noise current of 2qI s(1 - s) between C2 and DUMP, with I the collector current of Q1, and Le does not degenerate it ("Review of the gain-step plan", finding P5). The units' own base resistances add s(1 - s) times the collector noise that Q2's rb and re give with its emitter held. C2's voltage reaches the bases of the units on C2 but not those on DUMP, so it steers a current s(1 - s) gm2 k v(C2) from C2 to DUMP. The base coupling k is fitted to the core's three-port at code 1 with every other element held. Each of these terms is zero at s = 1, so code 0 gives exactly the model of a single common-base device. DUMP's residual coupling to C2 is left out. The steps bench puts it 30.5 to 34.1 dB below code 3's signal, and the model's S21 at code 3 lies within 0.26 dB of the transistors' without it.
 
 The model bench (`bin/venv-python -m lna_model.bench`, the command bench `model` of signoff/lna.toml) works on the netlist that signoff gives it, which holds the extracted core. It runs three ngspice decks. The block deck holds the core's operating point and three-port at code 0 and the whole amplifier's S-parameters. The steered deck holds the core's three-port at code 1. The code deck runs the whole amplifier from a noiseless 50 ohm source into a noiseless 50 ohm load at every code, with S21 and S11 from one AC point and the noise figure from .noise, as noise_steps does. That deck runs on the Sparse solver, because KLU breaks .noise, and the bench fails if its log names another solver. The bench fits the model and prints its figures beside the transistors'. A run at tt took 24 to 27 s on one thread (two runs), against 16 s when the model covered code 0 alone.
 
-These figures come from `signoff sim signoff/lna.toml model --corner CORNER` on this tree, the model against the transistors of the extracted core. S21 is at 1.6 GHz, and the noise figure is referred to 290 K.
+These figures come from the model bench of `signoff run signoff/lna.toml` on this tree, the model against the transistors of the extracted blocks. S21 is at 1.6 GHz, and the noise figure is referred to 290 K.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| largest S21 error over codes 0 to 3 (dB), row model_s21_steps, at most 0.5 | 0.21 | 0.24 | 0.14 | 0.25 |
-| S21 at code 1, model and transistors (dB) | 11.74, 11.65 | 12.50, 12.43 | 10.10, 10.11 | 12.83, 12.77 |
-| S21 at code 2, model and transistors (dB) | 5.90, 5.80 | 6.72, 6.62 | 4.28, 4.24 | 7.04, 6.93 |
-| S21 at code 3, model and transistors (dB) | 0.07, -0.12 | 0.94, 0.76 | -1.55, -1.69 | 1.28, 1.03 |
-| noise figure at code 0, model and transistors (dB) | 1.08, 1.09 | 0.85, 0.87 | 1.46, 1.50 | 0.76, 0.77 |
-| noise figure at code 1, model and transistors (dB) | 2.21, 2.14 | 1.86, 1.90 | 2.52, 2.86 | 1.65, 1.59 |
-| noise figure at code 2, model and transistors (dB) | 4.00, 3.88 | 3.48, 3.56 | 4.34, 4.96 | 3.12, 3.01 |
-| noise figure at code 3, model and transistors (dB) | 6.60, 6.51 | 5.85, 6.00 | 7.15, 7.95 | 5.36, 5.28 |
-| base coupling k | 0.0197 | 0.0193 | 0.0211 | 0.0198 |
-| fit error at code 0 and at code 1 (% rms) | 0.59, 0.68 | 0.56, 0.66 | 0.70, 0.72 | 0.55, 0.72 |
+| largest S21 error over codes 0 to 3 (dB), row model_s21_steps, at most 0.5 | 0.21 | 0.24 | 0.15 | 0.25 |
+| S21 at code 1, model and transistors (dB) | 11.65, 11.56 | 12.42, 12.33 | 10.01, 10.00 | 12.78, 12.70 |
+| S21 at code 2, model and transistors (dB) | 5.81, 5.69 | 6.62, 6.52 | 4.18, 4.13 | 6.97, 6.85 |
+| S21 at code 3, model and transistors (dB) | -0.03, -0.23 | 0.84, 0.65 | -1.65, -1.80 | 1.20, 0.94 |
+| noise figure at code 0, model and transistors (dB) | 1.08, 1.10 | 0.85, 0.87 | 1.47, 1.50 | 0.77, 0.78 |
+| noise figure at code 1, model and transistors (dB) | 2.20, 2.15 | 1.84, 1.91 | 2.53, 2.86 | 1.66, 1.60 |
+| noise figure at code 2, model and transistors (dB) | 3.98, 3.89 | 3.44, 3.57 | 4.36, 4.98 | 3.15, 3.02 |
+| noise figure at code 3, model and transistors (dB) | 6.59, 6.53 | 5.80, 6.02 | 7.18, 7.98 | 5.40, 5.29 |
+| base coupling k | 0.0197 | 0.0194 | 0.0211 | 0.0198 |
+| fit error at code 0 and at code 1 (% rms) | 0.60, 0.67 | 0.57, 0.65 | 0.71, 0.72 | 0.56, 0.71 |
 
-The largest S21 error is code 0's at tt and slow_cold, and code 3's at slow_hot and fast_cold. Without the base coupling the model's S21 at code 1 was 0.56 dB above the transistors' at tt, and without the base resistances' noise its noise figure at code 3 was 0.77 dB below. The model's noise figure still reads 0.3 to 0.8 dB low at codes 1 to 3 at slow_hot, where Q1's beta falls to about 300. With Cbe left out (the fault cbe_missing, run in a scratch copy of the tree), the model's S11 at fast_cold is -9.45 dB (the fault run cbe_missing_model_s11), so the row model_s11 still catches it.
+The largest S21 error is code 0's at tt and slow_cold, and code 3's at slow_hot and fast_cold. Without the base coupling the model's S21 at code 1 was 0.56 dB above the transistors' at tt, and without the base resistances' noise its noise figure at code 3 was 0.77 dB below. The model's noise figure still reads 0.3 to 0.8 dB low at codes 1 to 3 at slow_hot, where Q1's beta falls to about 300. With Cbe left out (the fault cbe_missing, run in a scratch copy of the tree), the model's S11 at fast_cold is -9.35 dB (the fault run cbe_missing_model_s11), so the row model_s11 still catches it.
 
-The model also estimates IIP3 from the cubic term of Q1's exponential, -10.4 dBm at tt against -8.3 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`, which were written on this tree.
+The model also estimates IIP3 from the cubic term of Q1's exponential, -10.5 dBm at tt against -8.3 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`, which were written on this tree.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characteristics over the corners and its gain states, its large-signal behaviour at codes 0 and 3 and its noise contributors, with the source and run of each figure.
 
@@ -176,15 +182,17 @@ Q1's 14 units and the four reference units stand in one column of 18 rows in one
 
 Most of the area is capacitance, and the core was compacted by placing it over the devices. The 15 base bypasses and the CX reservoir lie over the steering array, and the B2 bypass over the unit controls. DUMP's 59 pF (39,375 um2 of cap_cmim) lies under the array and over the straps that join the bias section to it, and the reference filter and the input DC block stand at the left edge.
 
+layout/output_match.tcl draws the output match beside the core (on the right of the picture), from the same PCells: RL and Rd as rppd, Cout as one cap_cmim 28 um square with its bottom plate on C2 and its top plate on RFOUT, and the supply decoupling as four Cdec pieces of 75 um, the largest that MIM.g allows, with their bottom plates joined on Metal5 to GND. The C2 and RFOUT straps are a few um long, and the cell adds 11.4 fF to C2 and 4.4 fF to RFOUT in Magic's extraction. Its pins C2, RFOUT, VCC and GND are labelled on metal. It is 29,664 um2, passes DRC with zero errors and matches its schematic in LVS (`signoff run signoff/output_match.toml`), and LL stays a lumped coil outside it, in the top level's subcircuit `load`.
+
 layout/rules.py measures two of the kit's rules again on the built GDS, with KLayout's Python module. The farthest N+ point outside a well lies 2.10 um from a substrate tie (LU.b allows 20 um), and no space beside a wide line is below the wide-metal rules. There is no TopMetal2 in the core.
 
 ## Bias, enable and standby
 
-The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF of 9.6 pF and CF2 of 1.6 pF) are the reference loop's dominant pole. They also hold Q1 off on a fast supply ramp until the bases of the common-base units are up. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 19% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at the common-base units' current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in six pieces, with their bottom plates on VCC rather than GND. B2's DC level follows VCC with a slope of about 0.8, so a bypass to VCC carries B2 with a fast step of VCC and the divider makes up only the rest. With the bypass on GND, a dip of VCC from 2.1 to 1.2 V and back left B2 behind while C2 rose with VCC, and the common-base units reached 1.46 V on the recovery at slow_cold ("Review of the gain-step mode", finding Q). BOFF, a tap on the lower leg of the divider 0.3 V below B2, is the off level of the steering array's bases.
+The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF of 9.6 pF and CF2 of 1.6 pF) are the reference loop's dominant pole. They also hold Q1 off on a fast supply ramp until the bases of the common-base units are up. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 19% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at the common-base units' current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in six pieces, with their bottom plates on VCC rather than GND. B2's DC level follows VCC with a slope of about 0.8, so a bypass to VCC carries B2 with a fast step of VCC and the divider makes up only the rest. With the bypass on GND, a dip of VCC from 2.1 to 1.2 V and back left B2 behind while C2 rose with VCC, and the common-base units reached 1.46 V on the recovery at slow_cold ("Review of the gain-step mode", finding Q). With the bypass on VCC the largest VCE over that dip is 1.20 V, at slow_cold (brownout bench, the project's row vce_brownout). BOFF, a tap on the lower leg of the divider 0.3 V below B2, is the off level of the steering array's bases.
 
 EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin, which turns off the reference and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and the common-base units share the supply and none sees more than 1.05 V at 2.1 V. The standby current is leakage and the keeper's tens of nA, under 0.12 uA at every corner.
 
-B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. The base-emitter capacitance of the common-base units would carry CX up with B2 and overstress Q1. A reservoir of about 2.5 kohm (RH) in series with 3.0 pF takes that charge, and it carries no DC current. The 3.0 pF is split into 1.35 pF to GND (CHL) and 1.65 pF to VCC (CHU). On an EN edge VCC stands still and both halves hold CX. On a supply ramp they divide VCC, so CX follows about VCC / 2 while B2 and Q1 are still off and the common-base units do not take the whole supply. CHU is the larger half by about the rest of CX's capacitance to ground. The largest VCE of any HBT over a rising and a falling EN edge is 1.16 V at 2.1 V, and over a 100 ns supply ramp to 2.1 V with EN tied to the supply it is 1.23 V.
+B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. The base-emitter capacitance of the common-base units would carry CX up with B2 and overstress Q1. A reservoir of about 2.5 kohm (RH) in series with 3.0 pF takes that charge, and it carries no DC current. The 3.0 pF is split into 1.35 pF to GND (CHL) and 1.65 pF to VCC (CHU). On an EN edge VCC stands still and both halves hold CX. On a supply ramp they divide VCC, so CX follows about VCC / 2 while B2 and Q1 are still off and the common-base units do not take the whole supply. CHU is the larger half by about the rest of CX's capacitance to ground. The largest VCE of any HBT over a rising and a falling EN edge is 1.16 V at 2.1 V, and over a 100 ns supply ramp to 2.1 V with EN tied to the supply it is 1.15 V.
 
 Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cparasitic) and loads RFOUT with 50 ohm behind a bond pad of the same 150 fF. VCC comes through a bond wire of 1 nH and 0.1 ohm, and IREF is a 100 uA source in parallel with 1 Mohm and 0.5 pF. EN is driven through 1 kohm, with a 1 ns edge from 0 to VCC in the dc, function and edges benches and held at VCC in the small-signal, two-tone and reference-step benches. VDD comes from its source through 1 ohm, and U1 to U7 are held low through 1 kohm each (a logic output's resistance) except in the gain-step benches. The supply power counts the reference current at VCC and the current of VDD.
 
@@ -227,7 +235,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone with 8 cores and an empty HOME it took 14 min 23 s of wall time and 93 min of CPU (user plus system). The function bench takes 7 to 10 min of it at each of its four corners, because it holds each code only as long as its reading needs (before that trim CI took 23 min 7 s and 142 min of CPU on this tree). The OpenROAD flow bench runs once at each of the four analog corners, about 5 min of CPU each. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone with 8 cores and an empty HOME it took 14 min 23 s of wall time and 93 min of CPU (user plus system). The function bench takes 7 to 10 min of it at each of its four corners, because it holds each code only as long as its reading needs (before that trim CI took 23 min 7 s and 142 min of CPU on this tree). The OpenROAD flow bench runs at each of the four analog corners, although its figures do not depend on them; each run took about 1 min of wall time in the sign-off run above. The GDS is built, never committed.
 
 ## Layout of the tree
 
