@@ -463,12 +463,16 @@ CI's CPU time rose to about 110 min with the supply-dip bench and the drawn
 output match, against an aim of 90 min, and the function bench takes 42 min
 of it over its four corners. Its step marker, a triangle with a corner every
 20 ps under the tone, gives 131,029 time points at tt: after each breakpoint
-ngspice restarts at a tenth of the breakpoint spacing and doubles from
-there, so the median step under the tone is 3.5 ps, not 20 ps. A trial with a
+ngspice's transient (dctran.c) drops to first order and limits the step to a
+tenth of the breakpoint spacing, and lets it grow from there, so the median
+step under the tone is 3.5 ps, not 20 ps. A trial with a
 corner every 40 ps (`signoff sim signoff/lna.toml function --corner tt`,
 extracted blocks) gave 72,448 points and 4 min 45 s of CPU, but the gain at
 code 0 fell from 17.845 to 17.794 dB and that at code 3 from -0.306 to
 -0.371 dB, moving away from the AC figure of 17.907 dB, because Gear's
 damping grows with the step. That is more than the 0.02 dB that the bench's
-trim was held to, so the 20 ps marker stays and CI's CPU time stays above
-its aim.
+trim was held to. A second trial replaced the triangle with a 25 GHz sine
+behind 10 ohm into 1 pF, which sets no breakpoint and leaves the steps to
+the truncation error; it had not finished after 16 min at tt, longer than
+the triangle's run, and was stopped. The 20 ps marker stays and CI's CPU
+time stays above its aim.
