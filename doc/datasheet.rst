@@ -18,11 +18,8 @@ extracted by Magic from their layouts (capacitance only), unless it is
 marked as the model's. The figures of the electrical characteristics, the
 gain states, the stability and the model come from `signoff run
 signoff/lna.toml` on this tree. The EN-threshold, noise-contributor and
-model-sweep figures come from the generators of `make sweeps` on the same
-tree, and their tables are in sweeps/. The large-signal figures come from
-the same generator on an earlier tree, before RFOUT had its bond pad, the
-output match was drawn and B2's bypass moved to VCC, and they were not run
-again. The corners
+model-sweep and large-signal figures come from the generators of `make
+sweeps` on the same tree, and their tables are in sweeps/. The corners
 are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V,
 -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD
 at 1.2, 1.08, 1.08 and 1.32 V. Typical is tt, and min and max are the
@@ -137,18 +134,18 @@ Operating conditions and ratings
      - driven through 1 kohm in every run
    * - RF input power per tone, two tones, codes 0 to 2
      -
-     - -27.0
+     - -26.8
      - dBm
      - the largest input at which no HBT's peak VCE passes 1.6 V, at 2.1 V
        (fast_cold); above it the part is not rated
    * - RF input power, one tone, codes 0 to 2
      -
-     - -21.0
+     - -20.7
      - dBm
      - the same for one tone at 1.6 GHz
    * - RF input power per tone, two tones, code 3
      -
-     - -10.0
+     - -9.9
      - dBm
      - the same at code 3
    * - RF input power, one tone, code 3
@@ -402,12 +399,14 @@ with two tones at 1.60 and 1.64 GHz and with one tone at 1.6 GHz, from -40
 dBm per tone in 4 dB steps, to 0 dBm at code 0 and to +10 dBm at code 3. It
 runs at tt and at fast_cold, whose 2.1 V supply and highest gain give the
 largest swing at C2. Each run lasts 500 ns and is read over its last 50 ns,
-by which time the supply current has settled to within 0.31% and the output
-to within 0.01 dB. The tables are sweeps/large_signal_CORNER_codeN.txt, and
+by which time the supply current has settled to within 0.27% and the output
+to within 0.02 dB in every run but code 3's at +10 dBm at fast_cold, whose
+supply current still moved by 0.53% (its table marks it unsettled against a
+bound of 0.5%); that input lies 20 dB above code 3's rating. The tables are sweeps/large_signal_CORNER_codeN.txt, and
 every figure below is interpolated linearly between their rows. The
 two-tone run of code 3 at +10 dBm per tone at tt stopped in ngspice (time
-step too small in Q1, also with itl4=100 and rshunt=1e12 in a trial run), so
-that table holds one failed row.
+step too small in Q1 at 49.6 ns, and at 50 ns with itl4=100 and rshunt=1e12
+in a trial run on an earlier tree), so that table holds one failed row.
 
 .. list-table::
    :header-rows: 1
@@ -420,16 +419,16 @@ that table holds one failed row.
      - code 3, fast_cold
      - Unit
    * - Input 1 dB compression point, one tone
-     - -12.0
      - -11.8
-     - 0.9
-     - 4.6
+     - -11.5
+     - 1.0
+     - 4.9
      - dBm
    * - Output 1 dB compression point, one tone
-     - 5.0
-     - 6.5
-     - -0.2
-     - 4.6
+     - 5.1
+     - 6.8
+     - -0.3
+     - 4.9
      - dBm
    * - IIP3 extrapolated from -40 dBm per tone
      - -8.7
@@ -444,52 +443,52 @@ that table holds one failed row.
      - 3.42
      - mA
    * - Supply current, two tones of -20 dBm
-     - 4.79
-     - 5.96
+     - 4.80
+     - 5.99
      - 4.96
      - 6.32
      - mA
    * - Supply current, two tones of 0 dBm
-     - 13.6
-     - 26.3
-     - 26.5
+     - 13.7
+     - 26.4
+     - 26.4
      - 65.6
      - mA
    * - Largest input with no HBT peak VCE above 1.6 V, two tones
-     - -23.4
-     - -27.0
-     - -8.8
-     - -10.0
+     - -23.3
+     - -26.8
+     - -8.7
+     - -9.9
      - dBm
    * - The same, one tone
-     - -17.0
-     - -21.0
+     - -16.8
+     - -20.7
      - -2.4
      - -3.8
      - dBm
    * - Largest peak VCB of unit 0 and the QL units
-     - 2.16
-     - 2.67
+     - 2.18
+     - 2.70
      - 1.50
      - 2.48
      - V
    * - Largest peak VCB of the QD units
      - 0.80
      - 0.82
-     - 0.55
-     - 0.81
+     - 0.54
+     - 0.79
      - V
    * - Input at which QD's least VCB first falls below 0 V, two tones
      - none
      - none
-     - 2.5
-     - -9.4
+     - 3.1
+     - -9.3
      - dBm
    * - The same, one tone
      - none
      - none
      - none
-     - -2.3
+     - -2.2
      - dBm
 
 "none" means that QD's collector-base junction stays reverse-biased over
@@ -518,7 +517,7 @@ doc/failures.rst).
 The resonant load swings C2 above VCC, so the instantaneous VCE of the
 common-base units is far above its DC value of about 1.0 V. At code 0 it
 passes 1.6 V, the npn13G2's breakdown warning level, from two tones of
--23.4 dBm per tone at tt and -27.0 dBm at fast_cold, below the compression
+-23.3 dBm per tone at tt and -26.8 dBm at fast_cold, below the compression
 point. The part is rated to those inputs and not above them, because no
 run here shows what the HBTs survive beyond 1.6 V. The rating is
 conservative for the common-base units, whose bases are held at AC ground
@@ -526,8 +525,8 @@ by their bypasses, while 1.6 V is the model's warning level near the
 open-base breakdown. No peak VCB comes near the kit's vbc_max of 5.1 V, so
 the peak VCE sets the rating.
 
-At code 3 C2's swing is 18 dB smaller, and the rating rises by 14.7 dB at
-tt and 17.0 dB at fast_cold. It rises by less than the step because Q1's
+At code 3 C2's swing is 18 dB smaller, and the rating rises by 14.5 dB at
+tt and 16.9 dB at fast_cold. It rises by less than the step because Q1's
 own swing does not step with the code. At code 3 Q1's peak VCE passes
 1.6 V first at tt, and at about the same input as the common-base units'
 at fast_cold. Codes 1 and 2 were not swept, so they are rated at

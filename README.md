@@ -118,7 +118,7 @@ The crossings of the specification's ranges (slow and cold at the high supply, f
 
 ## Gain step
 
-The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz. In the large-signal sweep of `make sweeps` (sweeps/large_signal_CORNER_code3.txt) the QD units' collector-base junction stays reverse-biased up to +2.5 dBm per tone at tt and -9.4 dBm at fast_cold, above code 3's rated input of -8.8 and -10.0 dBm, where the 47 ohm feed alone let it go forward from -24.7 dBm at fast_cold.
+The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz. In the large-signal sweep of `make sweeps` (sweeps/large_signal_CORNER_code3.txt) the QD units' collector-base junction stays reverse-biased up to +3.1 dBm per tone at tt and -9.3 dBm at fast_cold, above code 3's rated input of -8.7 and -9.9 dBm, where the 47 ohm feed alone let it go forward from -24.7 dBm at fast_cold.
 
 Every base of the array has its own 0.49 pF bypass and two HV PMOS switches, one to B2 and one to BOFF. BOFF sits 0.3 V below B2, which leaves an off unit's current far below 0.1% of an on unit's without reverse-biasing its base. Unit 0 has the same network with its switch to B2 held on. Each control Uk passes through its own level shifter (level_up), whose two outputs SLk and SDk drive the four switches of pair k, so QLk and QDk are never on together. A level shifter draws no static current except its weak pull (about 1 uA while Uk is high), which returns it to code 0 whenever VDD is absent.
 
@@ -231,7 +231,7 @@ make plots      # the datasheet's plots in doc/, from the Touchstone files and t
 make layout-plot  # the layout picture above, from the built GDS
 ```
 
-`make sweeps` runs its generators one after another, PARALLEL runs at a time (2 unless you set it). The tables now in sweeps/ were written on this tree with the large-signal generator at five runs at a time, which took 117 min for its 100 runs on a 4 dB grid, while the other generators ran beside it. One of those runs, two tones of +10 dBm at code 3 and tt, stops in ngspice, so the target exits with an error and its table records the failed row.
+`make sweeps` runs its generators one after another, PARALLEL runs at a time (2 unless you set it). The tables now in sweeps/ were written on this tree, by each generator called on its own. The large-signal generator, at seven runs at a time on 8 cores with other runs beside it, took 83 min of wall time and 570 min of CPU for its 100 runs on a 4 dB grid. One of those runs, two tones of +10 dBm at code 3 and tt, stops in ngspice, so the target exits with an error and its table records the failed row.
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
