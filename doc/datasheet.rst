@@ -428,7 +428,7 @@ in a trial run on an earlier tree), so that table holds one failed row.
      - 5.1
      - 6.8
      - -0.3
-     - 4.9
+     - 4.8
      - dBm
    * - IIP3 extrapolated from -40 dBm per tone
      - -8.7
