@@ -417,7 +417,10 @@ jammer) of that review is not repaired yet.
        then took 14 min 23 s on 8 cores and 93 min of CPU, against 23 min
        7 s and 142 min just before, and the function bench 7 to 10 min a
        corner against 14 to 19 min. The function rows are met with the same
-       figures to within 0.02 dB.
+       figures to within 0.02 dB. With the supply-dip bench and the drawn
+       output match, CI on a clean clone takes 19 min 25 s and 110 min of
+       CPU, above the 90 min aim; two further trials on the function bench
+       were not kept (design failures).
      - CI on a clean clone (the README gives its times); function,
        gain_change and vdd_loss at every corner
 

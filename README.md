@@ -235,7 +235,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone with 8 cores and an empty HOME it took 14 min 23 s of wall time and 93 min of CPU (user plus system). The function bench takes 7 to 10 min of it at each of its four corners, because it holds each code only as long as its reading needs (before that trim CI took 23 min 7 s and 142 min of CPU on this tree). The OpenROAD flow bench runs at each of the four analog corners, although its figures do not depend on them; each run took about 1 min of wall time in the sign-off run above. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 19 min 25 s of wall time and 110 min of CPU (user plus system), above the aim of 90 min of CPU. The function bench takes about 10 min of it at each of its four corners, although it holds each code only as long as its reading needs, and the 30 mismatch samples of the noise bench take about 15 min. Before the supply-dip bench and the drawn output match, CI took 14 min 23 s and 93 min of CPU, and before the function bench's trim 23 min 7 s and 142 min. Two trials to cut the function bench further moved its gain or ran longer, and are recorded in doc/failures.rst. The OpenROAD flow bench runs at each of the four analog corners, although its figures do not depend on them; each run took about 1 min of wall time in the sign-off run above. The GDS is built, never committed.
 
 ## Layout of the tree
 
