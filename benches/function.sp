@@ -53,9 +53,11 @@ Xdut rfin rfout en iref vcc 0 vdd u1 u2 u3 u4 u5 u6 u7 lna
 Xpadout rfout 0 cparasitic c=150f
 Rload rfout 0 50
 
-* step marker: a triangle whose corners every 20 ps force the time steps
-* from just before the tone to the end, while the quiet part runs coarse
-Vstep step 0 pwl(0 0 20p 1 40p 0 r=0 td=5.24u)
+* step marker: a triangle whose corners every 40 ps force the time steps
+* from just before the tone to the end, while the quiet part runs coarse.
+* ngspice restarts at a tenth of the spacing after each corner, so the steps
+* under the tone are about 7 ps, some 90 a period of 1.6 GHz.
+Vstep step 0 pwl(0 0 40p 1 80p 0 r=0 td=5.24u)
 Rstep step 0 1meg
 
 .save v(rfout) i(Vsup) v(sen)
@@ -64,7 +66,8 @@ Rstep step 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option method=gear
+* trapezoidal: Gear's damping at these steps read the gain 0.05 dB low
+option method=trap
 
 tran 10p 5.81u 0 1n
 let i_vcc = -i(Vsup)

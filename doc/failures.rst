@@ -474,5 +474,12 @@ damping grows with the step. That is more than the 0.02 dB that the bench's
 trim was held to. A second trial replaced the triangle with a 25 GHz sine
 behind 10 ohm into 1 pF, which sets no breakpoint and leaves the steps to
 the truncation error; it had not finished after 16 min at tt, longer than
-the triangle's run, and was stopped. The 20 ps marker stays and CI's CPU
-time stays above its aim.
+the triangle's run, and was stopped.
+
+The third trial kept the 40 ps triangle and integrated with the trapezoidal
+rule, which does not damp. At the four corners the gain at code 0 moved by
++0.002 to +0.010 dB and at code 3 by +0.004 to +0.009 dB against the 20 ps
+Gear run, the settling times by under 0.04 ns and the turn-on by under
+0.05 ns, with no convergence failure. The bench took 4 min 26 s to 7 min
+19 s of CPU a corner, against about 10 min in the sign-off run, and it now
+runs this way.
