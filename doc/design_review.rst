@@ -418,9 +418,12 @@ jammer) of that review is not repaired yet.
        7 s and 142 min just before, and the function bench 7 to 10 min a
        corner against 14 to 19 min. The function rows are met with the same
        figures to within 0.02 dB. With the supply-dip bench and the drawn
-       output match, CI on a clean clone takes 19 min 25 s and 110 min of
-       CPU, above the 90 min aim; two further trials on the function bench
-       were not kept (design failures).
+       output match, CI on a clean clone took 19 min 25 s and 110 min of
+       CPU. The function bench now integrates the tone trapezoidally with a
+       40 ps step marker (the third of three trials in the design
+       failures), which moved its gains by at most 0.01 dB, and CI on a
+       clean clone takes 14 min 23 s and 92 min of CPU, 2 min above the
+       90 min aim.
      - CI on a clean clone (the README gives its times); function,
        gain_change and vdd_loss at every corner
 

@@ -42,7 +42,7 @@ Only the share of Q1's collector current that reaches C2 changes with the code. 
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/lna.toml` on this tree (18 min 5 s on 8 cores with `-j 6`), unless its row names `signoff run signoff/lna_core.toml` or `signoff run signoff/output_match.toml`. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
+Every figure in this section comes from `signoff run signoff/lna.toml` on this tree (18 min 5 s on 8 cores with `-j 6`), unless its row names `signoff run signoff/lna_core.toml` or `signoff run signoff/output_match.toml`. The function bench's figures come from the same configuration's run in CI on a clean clone of this tree, because that bench's integration changed after the first run (see doc/failures.rst); every other figure of that CI run matched the first run's to the last digit. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Every figure in this section comes from `signoff run signoff/lna.toml` on this t
 | largest HBT VCE over a 100 ns supply ramp to 2.1 V (V) | at most 1.3 | 1.132 | 1.137 | 1.151 | 1.101 | extracted, powerup |
 | largest HBT VCE over a dip of VCC from 2.1 to 1.2 V, codes 0 and 3 (V) | at most 1.3 | 1.134 | 1.202 | 1.145 | 1.151 | extracted, brownout |
 | largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, core_dc of lna_core.toml |
-| transient gain after the EN edge and two writes (dB) | at least 12 | 17.85 | 18.66 | 16.15 | 19.20 | extracted, function |
+| transient gain after the EN edge and two writes (dB) | at least 12 | 17.85 | 18.66 | 16.16 | 19.21 | extracted, function |
 | turn-on, EN edge to 5% (us) | at most 5 | 0.18 | 0.23 | 0.20 | 0.17 | extracted, function |
 | reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 18.8 | extracted, reference_step |
 | largest step error (dB) | at most 1 | 0.33 | 0.36 | 0.19 | 0.53 | extracted, steps |
@@ -102,7 +102,7 @@ The benches print more figures than the rows judge. These come from the same run
 | largest HBT VCE over the supply dip at code 0 and at code 3 (V) | 1.134, 1.133 | 1.202, 1.201 | 1.145, 1.145 | 1.151, 1.149 | brownout |
 | Q1's least VCE through the code changes at 1.9 V (V) | 0.81 | 0.76 | 0.82 | 0.78 | gain_change |
 | settling after a code change, to 0.5 dB (ns) | 28 | 32 | 35 | 23 | gain_change |
-| gain at code 3 in the whole circuit (dB) | -0.31 | 0.57 | -1.88 | 0.88 | function |
+| gain at code 3 in the whole circuit (dB) | -0.30 | 0.58 | -1.88 | 0.89 | function |
 | settling after SEN, code 3 and code 0 (ns) | 32, 30 | 36, 33 | 39, 43 | 25, 21 | function |
 | VDD's static current at code 0 (uA) | 0.0002 | 0.0000 | 0.0001 | 0.0003 | dc |
 | supply current with EN low (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
@@ -235,7 +235,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 19 min 25 s of wall time and 110 min of CPU (user plus system), above the aim of 90 min of CPU. The function bench takes about 10 min of it at each of its four corners, although it holds each code only as long as its reading needs, and the 30 mismatch samples of the noise bench take about 15 min. Before the supply-dip bench and the drawn output match, CI took 14 min 23 s and 93 min of CPU, and before the function bench's trim 23 min 7 s and 142 min. Two trials to cut the function bench further moved its gain or ran longer, and are recorded in doc/failures.rst. The OpenROAD flow bench runs at each of the four analog corners, although its figures do not depend on them; each run took about 1 min of wall time in the sign-off run above. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 14 min 23 s of wall time and 92 min of CPU (user plus system), 2 min above the aim of 90 min of CPU. The function bench took 4.4 to 7.3 min of CPU at each of its four corners in its trial runs, since it holds each code only as long as its reading needs and integrates the tone trapezoidally at steps of about 7 ps, and the 30 mismatch samples of the noise bench take about 15 min. With the supply-dip bench and the drawn output match, and the function bench on Gear's rule at about 3.5 ps, CI took 19 min 25 s and 110 min of CPU; before the function bench's trim of its held codes it took 23 min 7 s and 142 min. doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs at each of the four analog corners, although its figures do not depend on them; each run took about 1 min of wall time in the sign-off run above. The GDS is built, never committed.
 
 ## Layout of the tree
 
