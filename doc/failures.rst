@@ -483,3 +483,15 @@ Gear run, the settling times by under 0.04 ns and the turn-on by under
 0.05 ns, with no convergence failure. The bench took 4 min 26 s to 7 min
 19 s of CPU a corner, against about 10 min in the sign-off run, and it now
 runs this way.
+
+Noise contributors without the B2 bypass on VCC
+-----------------------------------------------
+
+After the B2 bypass (CB1 to CB3) moved its bottom plates from GND to VCC for
+the supply dip, sweeps/noise_contributors.py stopped with "no group for core
+element x33 (cap_cmim on b2 vcc)", because it grouped the bypass by its
+plates B2 and GND, and that failed record was committed as the table. The
+generator now groups a cap_cmim from B2 to VCC with the cascode bias, a test
+case in tests/test_noise_groups.py holds it, and the table was written again
+from the noise bench at tt: the bypass and the rest of the cascode bias give
+0.009% of the output noise at code 0 and 0.020% at code 3.
