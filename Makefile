@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
-LEAVES := cascode cb_steer bias_mirror cascode_bias level_up output_match
+LEAVES := cascode cb_steer bias_mirror cascode_bias level_up output_match rf_esd
 CORE_LEAVES := cascode cb_steer bias_mirror cascode_bias level_up
 NETLIST := build/netlist
 BENCHES := sparam noise iip3 dc function edges reference_step powerup brownout steps noise_steps logic
@@ -38,7 +38,7 @@ LOGIC := build/logic
 
 all: netlists layout venv logic
 
-netlists: $(NETLIST)/lna_core.spice $(NETLIST)/output_match.spice
+netlists: $(NETLIST)/lna_core.spice $(NETLIST)/output_match.spice $(NETLIST)/rf_esd.spice
 
 # netlist one leaf
 # xschem can exit 0 without writing a netlist, so the output is checked
@@ -56,8 +56,8 @@ $(NETLIST)/lna_core.spice: netlist/lna_core.spice $(CORE_LEAVES:%=$(NETLIST)/lea
 	@{ echo "* lna_core with its leaves, written by make from netlist/lna_core.spice and xschem/"; \
 	   cat $^; } > $@
 
-# output match as xschem writes it
-$(NETLIST)/output_match.spice: $(NETLIST)/leaf/output_match.spice
+# output match and pad protection as xschem writes them
+$(NETLIST)/output_match.spice $(NETLIST)/rf_esd.spice: $(NETLIST)/%.spice: $(NETLIST)/leaf/%.spice
 	@echo "write $@"
 	@cp $< $@
 

@@ -13,6 +13,9 @@
 
 .subckt lna RFIN RFOUT EN IREF VCC GND VDD U1 U2 U3 U4 U5 U6 U7
 
+* input pad protection, on the pad side of Lb
+Xesdin RFIN VCC GND rf_esd
+
 * base coil
 Xlb RFIN IN coil l={lna_lb}
 
@@ -31,6 +34,9 @@ Xld VCC DUMP coil l={lna_ld}
 
 * load coil, output match and supply decoupling
 Xload C2 RFOUT VCC GND load
+
+* output pad protection, after Cout
+Xesdout RFOUT VCC GND rf_esd
 
 .ends lna
 
