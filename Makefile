@@ -13,7 +13,7 @@ BENCHES := sparam noise iip3 dc function edges reference_step powerup brownout s
 VENV := build/venv
 # the benches' measurement scripts run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/output_match.toml
+CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/output_match.toml signoff/rf_esd.toml
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_with_fast_passives fast_with_slow_passives
 CROSSING_BENCHES := sparam noise dc core_dc edges reference_step steps gain_change vdd_loss powerup brownout supply_impedance
 CROSSING_RUNS := build/crossings
@@ -106,9 +106,31 @@ $(LAYOUT)/output_match.gds: layout/output_match.tcl $(LAYOUT)/cells/done
 	  { echo "Magic failed, see $(LAYOUT)/output_match/magic.log"; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/output_match/magic.log"; exit 1; }
 
+# pad protection from the kit's diode cells, drawn by Magic in a folder of its own
+layout: $(LAYOUT)/rf_esd.gds
+
+$(LAYOUT)/rf_esd.gds: layout/rf_esd.tcl
+	@rm -rf $(LAYOUT)/rf_esd $@
+	@mkdir -p $(LAYOUT)/rf_esd
+	@echo "draw $@"
+	cd $(LAYOUT)/rf_esd && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/rf_esd.tcl) \
+	  < /dev/null > magic.log 2>&1
+	@! grep -iE 'error|wrong # args|invalid command|can.t read' $(LAYOUT)/rf_esd/magic.log || \
+	  { echo "Magic failed, see $(LAYOUT)/rf_esd/magic.log"; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/rf_esd/magic.log"; exit 1; }
+
+# its netlist from the drawing, with the diodes from the kit's LVS deck and the
+# wiring capacitance from Magic, which extracts no ESD diode
+layout: $(LAYOUT)/rf_esd_extracted.spice
+
+$(LAYOUT)/rf_esd_extracted.spice: layout/rf_esd_netlist.py $(LAYOUT)/rf_esd.gds
+	@echo "extract $@"
+	python3 layout/rf_esd_netlist.py --gds $(LAYOUT)/rf_esd.gds --work $(LAYOUT)/rf_esd_extraction \
+	  --out $@ --python $(PYTHON_EXE) --pdk-root $(PDK_ROOT) --magicrc $(MAGICRC)
+
 # picture of the drawn blocks, committed with its generator
-layout-plot: $(LAYOUT)/lna_core.gds $(LAYOUT)/output_match.gds venv
-	python3 layout/plot.py $(LAYOUT)/lna_core.gds $(LAYOUT)/output_match.gds doc/layout.png
+layout-plot: $(LAYOUT)/lna_core.gds $(LAYOUT)/output_match.gds $(LAYOUT)/rf_esd.gds venv
+	python3 layout/plot.py $(LAYOUT)/lna_core.gds $(LAYOUT)/output_match.gds $(LAYOUT)/rf_esd.gds doc/layout.png
 
 # Python packages the project imports
 venv: $(VENV)/installed
@@ -143,6 +165,7 @@ bench-tt: netlists layout logic venv
 	done
 	signoff sim signoff/lna_core.toml core_dc --corner tt --samples 0
 	signoff sim signoff/output_match.toml supply_impedance --corner tt --samples 0
+	signoff sim signoff/rf_esd.toml esd_capacitance --corner tt --samples 0
 
 # each block's shortest bench once at each crossing, three runs at a time, outside CI
 crossings: netlists layout venv
