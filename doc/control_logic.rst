@@ -117,9 +117,10 @@ flow writes (databases, GDS, logs and reports) lands under build/flow/orfs,
 and OpenSTA's logs and the gate-level runs beside it. The flow takes about
 a minute on 2 cores (61 s here), and the script sets the flow's thread
 count to 2 (``FLOW_CORES`` changes it). signoff runs the same script as the
-bench ``flow``, in its own run folder. Note that signoff runs it once at
-each of the four analog corners although no analog corner changes it, so
-``signoff sim -j 1 signoff/lna.toml flow`` takes about 5 minutes.
+bench ``flow``, in its own run folder. Its rows run at tt alone, because
+the flow times its own slow and fast corners and no analog corner changes
+it, so ``signoff sim -j 1 signoff/lna.toml flow`` runs it once, in 48 s of
+wall time on this machine.
 
 The die is 120 um square with a core of 79.7 um square, which leaves room
 for the platform's supply ring. Synthesis and repair use the kit's own

@@ -7,9 +7,8 @@ from lna_meas import cli, waveform, wrdata
 DATA_FILE = "iip3.dat"
 
 
-def measure(folder, arguments):
-    table = wrdata.read(folder / DATA_FILE)
-    time, output = waveform.signal(table, arguments.column)
+def tone_figures(table, column, arguments):
+    time, output = waveform.signal(table, column)
     f1, f2 = arguments.f1, arguments.f2
     if f2 <= f1:
         table.fail(f"f2 ({f2:.6g} Hz) must be above f1 ({f1:.6g} Hz)")
@@ -40,9 +39,28 @@ def measure(folder, arguments):
     }
 
 
+def measure(folder, arguments):
+    table = wrdata.read(folder / DATA_FILE)
+    figures = tone_figures(table, arguments.column, arguments)
+
+    # same tones through a reference circuit in the same run
+    if arguments.reference_column is not None:
+        if arguments.reference_column == arguments.column:
+            table.fail(f"the reference column is the output column {arguments.column}")
+        reference = tone_figures(table, arguments.reference_column, arguments)
+        figures["gain_reference_db"] = reference["gain_db"]
+        figures["iip3_reference_dbm"] = reference["iip3_dbm"]
+        figures["iip3_drop_db"] = reference["iip3_dbm"] - figures["iip3_dbm"]
+    return figures
+
+
 def build_parser():
     parser = cli.parser("twotone", "Gain and input IP3 from a two-tone transient.")
     parser.add_argument("--column", default="v(rfout)", help="output voltage column")
+    parser.add_argument(
+        "--reference-column",
+        help="output of a reference circuit, whose IIP3 less the output's is printed as iip3_drop_db",
+    )
     parser.add_argument("--f1", type=cli.positive, default=1.60e9, help="lower tone, Hz")
     parser.add_argument("--f2", type=cli.positive, default=1.64e9, help="upper tone, Hz")
     parser.add_argument(

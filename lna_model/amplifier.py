@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from lna_model import ModelError, kelvin, steering, thermal_voltage
+from lna_model import BOLTZMANN, ModelError, kelvin, steering, thermal_voltage
 from lna_model.core import Core, CorePassives
 from lna_model.nodal import Z0, Circuit, noisy_two_port, solve
 from lna_model.devices import Coil, HybridPi
@@ -26,6 +26,29 @@ class Passive:
 
 
 @dataclass
+class PadProtection:
+    """A pad's protection diodes as the series resistance and capacitance that give their admittance at F0."""
+
+    resistance: float
+    capacitance: float
+
+    @classmethod
+    def from_admittance(cls, conductance, capacitance, frequency):
+        if conductance <= 0.0 or capacitance <= 0.0:
+            raise ModelError(
+                f"pad protection of {conductance:g} S and {capacitance:g} F at {frequency:g} Hz is not a lossy capacitor"
+            )
+        impedance = 1.0 / (conductance + 2j * np.pi * frequency * capacitance)
+        return cls(impedance.real, -1.0 / (2.0 * np.pi * frequency * impedance.imag))
+
+    def stamp(self, circuit, node):
+        """Stamp from node to ground, with the thermal noise of its loss."""
+        admittance = 1.0 / (self.resistance + 1.0 / (1j * circuit.omega * self.capacitance))
+        circuit.admittance(node, "0", admittance)
+        circuit.noise(node, "0", 4.0 * BOLTZMANN * circuit.temperature * admittance.real)
+
+
+@dataclass
 class Amplifier:
     core: Core
     output_match: list
@@ -37,6 +60,7 @@ class Amplifier:
     pad: float = PAD_CAPACITANCE
     output_pad: float = PAD_CAPACITANCE
     code: int = 0
+    protection: PadProtection = None
 
     @property
     def temperature(self):
@@ -53,8 +77,14 @@ class Amplifier:
         return Coil(inductance, self.q, self.q_frequency)
 
     # parts
+    def stamp_protection(self, circuit, node):
+        # the diodevdd half returns to VCC, which the model holds at AC ground
+        if self.protection is not None:
+            self.protection.stamp(circuit, node)
+
     def stamp_input(self, circuit):
         circuit.capacitor("rfin", "0", self.pad)
+        self.stamp_protection(circuit, "rfin")
         self.coil(self.lb).stamp(circuit, "rfin", "in")
 
     def stamp_stage(self, circuit):
@@ -85,6 +115,7 @@ class Amplifier:
         # supply through the bond wire, and the output's bond pad
         circuit.series_rl("vcc", "0", BOND_INDUCTANCE, BOND_RESISTANCE)
         circuit.capacitor("rfout", "0", self.output_pad)
+        self.stamp_protection(circuit, "rfout")
 
     def output(self, frequency):
         circuit = Circuit(frequency, self.temperature)
@@ -165,6 +196,9 @@ def from_dict(record):
     fields["core"] = Core(q1=q1, q2=q2, passives=passives, **core_record)
     fields["output_match"] = [Passive(**element) for element in record["output_match"]]
 
-    # a record saved before RFOUT became a pad has no output pad
+    # a record saved before RFOUT became a pad has no output pad, and one saved
+    # before the pads were protected has no protection
     fields.setdefault("output_pad", 0.0)
+    if fields.get("protection") is not None:
+        fields["protection"] = PadProtection(**fields["protection"])
     return Amplifier(**fields)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lna_model import ModelError, blocks, codes, core, netlist, steering
-from lna_model.amplifier import Amplifier, available_gain, db, friis, stability
+from lna_model.amplifier import Amplifier, PadProtection, available_gain, db, friis, stability
 from lna_model.parts import Parts
 
 MODEL_FILE = "model.json"
@@ -55,8 +55,15 @@ def build_model(folder, header, netlist_path, root, temperature_c):
         frequency, s_steered, fitted, steering.share(COUPLING_CODE), temperature_c
     )
 
+    # rf_esd at RFIN and at RFOUT, both pads at 0 V
+    protection = PadProtection.from_admittance(
+        results.values["esd_conductance"], results.values["esd_capacitance"], F0
+    )
+
     lb, le = top_parameters(top)
-    model = Amplifier(fitted, parts.output_elements(results.values), lb, le, temperature_c)
+    model = Amplifier(
+        fitted, parts.output_elements(results.values), lb, le, temperature_c, protection=protection
+    )
     return model, results, rms, rms_steered
 
 
@@ -125,6 +132,8 @@ def figures(model, results, rms, rms_steered, states, next_nf_db, next_gain_db):
         "k": k[0],
         "delta": delta[0],
         "iip3_dbm": model.iip3_dbm(frequency)[0],
+        "esd_capacitance_ff": model.protection.capacitance * 1e15,
+        "esd_resistance_ohm": model.protection.resistance,
         "q1_ft_ghz": model.core.q1.f_t / 1e9,
         "q1_beta": model.core.q1.beta,
         "q1_ic_ma": model.core.q1.ic * 1e3,

@@ -36,6 +36,14 @@ OPERATING = {
 }
 OPERATING_NAMES = tuple(OPERATING)
 
+# one pad protection cell, its pad at the 0 V that the 50 ohm ports give RFIN
+# and RFOUT and VCC at the corner's supply
+ESD_LINES = """\
+Vesd_supply vcc_esd 0 {vdd}
+Vesd_pad pad_esd 0 dc 0 ac 1
+Xesd pad_esd vcc_esd 0 rf_esd"""
+ESD_NAMES = ("esd_conductance", "esd_capacitance")
+
 # supply, enable, reference and logic supply as in the benches, for one circuit
 SUPPLIES = """\
 Vsup{suffix} vsup{suffix} 0 {{vdd}}
@@ -93,6 +101,9 @@ V5 rfout 0 dc 0 ac 0 portnum 5 z0 50
 * kit passives of the model, one copy each
 {probes}
 
+* pad protection alone
+{esd}
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -105,6 +116,7 @@ sp lin {points} {start} {stop}
 wrdata {sparameters} {columns}
 ac lin 1 {f0} {f0}
 {capacitances}
+{esd_measures}
 .endc
 .end
 """
@@ -193,6 +205,19 @@ class Probe:
         return f"let value = {expression}\necho \"{self.label} $&value\" >> {probe_file}"
 
 
+def esd_measures(probe_file):
+    """Lines that write the pad admittance at F0 as a conductance and a capacitance."""
+    return "\n".join(
+        [
+            "let esd_admittance = -i(Vesd_pad)",
+            "let esd_conductance = real(esd_admittance)",
+            f"let esd_capacitance = imag(esd_admittance)/(2*pi*{F0:g})",
+            f"echo \"esd_conductance $&esd_conductance\" >> {probe_file}",
+            f"echo \"esd_capacitance $&esd_capacitance\" >> {probe_file}",
+        ]
+    )
+
+
 @dataclass
 class Results:
     frequency: np.ndarray
@@ -219,6 +244,8 @@ def write_deck(folder, header, netlist_path, root, probes):
         probe_file=PROBES,
         resistances="\n".join(probe.measure(PROBES) for probe in probes if probe.kind == "resistance"),
         capacitances="\n".join(probe.measure(PROBES) for probe in probes if probe.kind == "capacitance"),
+        esd=ESD_LINES,
+        esd_measures=esd_measures(PROBES),
         points=SWEEP_POINTS,
         start=f"{SWEEP_START:g}",
         stop=f"{SWEEP_STOP:g}",
@@ -276,7 +303,7 @@ def read_pairs(path, names):
 def read_results(folder, probes):
     folder = Path(folder)
     operating = read_pairs(folder / OPERATING_POINT, OPERATING_NAMES)
-    values = read_pairs(folder / PROBES, [probe.label for probe in probes])
+    values = read_pairs(folder / PROBES, [probe.label for probe in probes] + list(ESD_NAMES))
     for label, number in values.items():
         if number <= 0.0:
             raise ModelError(f"{PROBES}: {label} is {number:g}, not positive")

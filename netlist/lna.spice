@@ -6,10 +6,14 @@
 * ngspice treats a node named GND as its global ground, even as a subcircuit
 * port, so every bench must tie GND to node 0 and no other ground can be used.
 
-.param lna_lb=10n
-.param lna_le=0.7n
+* Lb and Le are centred with rf_esd at RFIN. Le is 0.75 nH, not 0.7 nH, because
+* the diodes' cost in S11 against the same circuit without them is largest at
+* fast_cold in code 3 (0.54 dB at 0.7 nH against a 0.5 dB budget, 0.46 dB here).
+* Lb then sets the worst S11 of slow_hot and of fast_cold about equal.
+.param lna_lb=10.2n
+.param lna_le=0.75n
 .param lna_ld=10n
-.param lna_ll=7.1n
+.param lna_ll=7.3n
 
 .subckt lna RFIN RFOUT EN IREF VCC GND VDD U1 U2 U3 U4 U5 U6 U7
 
@@ -43,10 +47,13 @@ Xesdout RFOUT VCC GND rf_esd
 .subckt load C2 RFOUT VCC GND
 
 * load coil
-* 7.1 nH with Cout of 28 um holds S22 under -12 dB at every corner and code
-* with RFOUT on its pad, the fast corner being the worst. The load's resonance
-* then sits above the band, against the input stage's falling gm, and S21
-* peaks at 1.51 GHz at tt. Its 4.8 ohm loss drops about 16 mV.
+* With Cout of 28 um and RFOUT on its pad and rf_esd, 7.3 nH gives a worst S22
+* of -12.19 dB over the codes and corners (fast_cold, code 1) in the steps
+* bench, and S21 peaks at 1.515 GHz at tt. A larger coil lowers the fast
+* corner's S22 and the peak together. With Lb at 9.95 nH and Le at 0.7 nH,
+* 7.4 nH gave -12.66 dB and 1.512 GHz, and 7.1 nH -11.26 dB and 1.536 GHz.
+* The load's resonance sits above the band, against the input stage's falling
+* gm. Its 4.9 ohm loss drops about 16 mV.
 Xll VCC C2 coil l={lna_ll}
 
 * drawn output match and decoupling

@@ -57,6 +57,8 @@ GROUPS = {
     "Cbe": "cap_cmim from B1 to E1",
     "decoupling": "Rd and the Cdec pieces of the output match (rppd from VCC to DEC, cap_cmim on DEC)",
     "Cout": "output DC block (cap_cmim from C2 to RFOUT)",
+    "RFIN_protection": "the two ESD diodes and wiring of rf_esd at RFIN (xdut.xesdin)",
+    "RFOUT_protection": "the two ESD diodes and wiring of rf_esd at RFOUT (xdut.xesdout)",
     "bond_wire": "series resistance of the supply bond wire (Rbond)",
     "EN_driver": "driver resistance on EN (Ren)",
     "IREF_source": "output resistance of the reference source (Rref)",
@@ -351,6 +353,10 @@ def group_of(device, elements, chains, match_elements):
         return "LL_loss"
     if path[:3] == ["xdut", "xload", "xom"]:
         return match_group(path[3] if len(path) > 3 else local, match_elements)
+    if path[:2] == ["xdut", "xesdin"]:
+        return "RFIN_protection"
+    if path[:2] == ["xdut", "xesdout"]:
+        return "RFOUT_protection"
     raise ContributorError(f"no group for device {device}")
 
 

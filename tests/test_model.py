@@ -3,12 +3,13 @@
 import json
 import math
 import shutil
+from dataclasses import asdict, replace
 
 import numpy as np
 import pytest
 
 from lna_model import BOLTZMANN, CHARGE, T0, ModelError, blocks, codes, netlist, steering
-from lna_model.amplifier import from_dict, friis
+from lna_model.amplifier import PadProtection, from_dict, friis
 from lna_model.bench import worst_error
 from lna_model.core import Core, CorePassives, OperatingPoint, fit_coupling, steered_conductance
 from lna_model.devices import Coil, HybridPi
@@ -360,3 +361,74 @@ def test_steered_sparameters_missing_or_truncated_fail(tmp_path):
     (tmp_path / blocks.STEERED_SPARAMETERS).write_text("frequency S_1_1 S_1_1\n1e9 0.5 0.1\n")
     with pytest.raises(ModelError):
         blocks.read_sparameters(tmp_path / blocks.STEERED_SPARAMETERS, 3)
+
+
+# pad protection
+
+
+def test_pad_protection_gives_back_its_admittance():
+    print("series R and C of the pad protection against the admittance they came from")
+    f0, conductance, capacitance = 1.6e9, 2e-6, 77e-15
+    protection = PadProtection.from_admittance(conductance, capacitance, f0)
+    circuit = Circuit([f0], T0)
+    protection.stamp(circuit, "pad")
+    y, correlation = circuit.ports("pad")
+    assert y[0, 0, 0].real == pytest.approx(conductance, rel=1e-9)
+    assert y[0, 0, 0].imag / (2 * math.pi * f0) == pytest.approx(capacitance, rel=1e-9)
+
+    # the loss is thermal, 4 k T G of short-circuit current
+    assert correlation[0, 0, 0].real == pytest.approx(4 * BOLTZMANN * T0 * conductance, rel=1e-9)
+
+    # Q of the junctions is about 1 / (omega R C)
+    quality = 1.0 / (2 * math.pi * f0 * protection.resistance * protection.capacitance)
+    assert quality == pytest.approx(2 * math.pi * f0 * capacitance / conductance, rel=1e-3)
+
+
+@pytest.mark.parametrize("conductance, capacitance", [(0.0, 50e-15), (1e-6, -50e-15), (-1e-6, 50e-15)])
+def test_pad_protection_that_is_no_lossy_capacitor_fails(conductance, capacitance):
+    with pytest.raises(ModelError, match="not a lossy capacitor"):
+        PadProtection.from_admittance(conductance, capacitance, 1.6e9)
+
+
+def test_pad_protection_is_stamped_at_both_pads():
+    print("a nearly lossless protection acts as more pad capacitance at RFIN and RFOUT")
+    frequency = np.array([1.6e9])
+    model = from_dict(old_record()["model"])
+    model = replace(model, output_pad=150e-15)
+    protection = PadProtection(resistance=1e-9, capacitance=60e-15)
+    protected = replace(model, protection=protection).two_port(frequency)
+    padded = replace(model, pad=model.pad + 60e-15, output_pad=model.output_pad + 60e-15).two_port(frequency)
+    assert protected.s[0] == pytest.approx(padded.s[0], abs=1e-9)
+
+    # on one pad alone it is not the same
+    input_only = replace(model, pad=model.pad + 60e-15).two_port(frequency)
+    assert abs(protected.s[0, 1, 1] - input_only.s[0, 1, 1]) > 1e-3
+
+    # the record keeps the protection
+    record = json.loads(json.dumps(asdict(replace(model, protection=protection))))
+    assert from_dict(record).protection == protection
+
+
+def test_block_results_need_the_pad_protection(tmp_path):
+    print("a block run without the protection's admittance fails")
+    (tmp_path / blocks.OPERATING_POINT).write_text(
+        "\n".join(f"{name} 1.0" for name in blocks.OPERATING_NAMES) + "\n"
+    )
+    (tmp_path / blocks.PROBES).write_text("probe value\nesd_conductance 1e-6\n")
+    with pytest.raises(ModelError, match="no value of esd_capacitance"):
+        blocks.read_results(tmp_path, [])
+
+    # a negative capacitance is refused with the rest of the probes
+    (tmp_path / blocks.PROBES).write_text("probe value\nesd_conductance 1e-6\nesd_capacitance -5e-14\n")
+    with pytest.raises(ModelError, match="not positive"):
+        blocks.read_results(tmp_path, [])
+
+
+def test_block_deck_measures_one_pad_protection(tmp_path):
+    print("the block deck drives one rf_esd at 0 V with VCC at the supply")
+    path = blocks.write_deck(tmp_path, "header.spice", "cells.spice", "/root", [])
+    text = path.read_text()
+    assert text.count(" rf_esd\n") == 1
+    assert "Vesd_pad pad_esd 0 dc 0 ac 1" in text
+    assert "Vesd_supply vcc_esd 0 {vdd}" in text
+    assert "let esd_admittance = -i(Vesd_pad)" in text

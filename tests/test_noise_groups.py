@@ -83,3 +83,12 @@ def test_load_paths_in_the_noise_run():
     assert contributors.group_of("r.xloadn.xll.r1", CORE, chains, MATCH) is None
     with pytest.raises(contributors.ContributorError, match="lacks"):
         contributors.group_of("r.xdut.xload.xom.x9.r1", CORE, chains, MATCH)
+
+
+def test_pad_protection_paths_in_the_noise_run():
+    chains = contributors.resistor_chains(CORE)
+    print("the ESD diodes at each pad by their flattened paths")
+    assert contributors.group_of("d.xdut.xesdin.xd1.diodevdd_2kv", CORE, chains, MATCH) == "RFIN_protection"
+    assert contributors.group_of("d.xdut.xesdout.xd2.diodevss_2kv", CORE, chains, MATCH) == "RFOUT_protection"
+    with pytest.raises(contributors.ContributorError, match="no group for device"):
+        contributors.group_of("d.xdut.xesdmid.xd1.diodevdd_2kv", CORE, chains, MATCH)

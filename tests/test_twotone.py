@@ -107,3 +107,43 @@ def test_swapped_tones_fail(tmp_path):
     write_output(tmp_path, time, amplifier_output(time, -70.0, -64.0))
     with pytest.raises(MeasurementError, match="must be above"):
         run(tmp_path, "--f1", "1.64e9", "--f2", "1.60e9")
+
+
+def reference_output(time, low_im3, high_im3):
+    """A second circuit's output beside the first, with its own IM3 products."""
+    return amplifier_output(time, low_im3, high_im3) - 0.4 + 0.7
+
+
+@pytest.mark.parametrize(
+    "output_im3, reference_im3, drop",
+    [((-70.0, -64.0), (-70.0, -66.0), 1.0), ((-70.0, -66.0), (-70.0, -64.0), -1.0)],
+)
+def test_iip3_drop_against_a_reference_in_both_orders(tmp_path, output_im3, reference_im3, drop):
+    print("IIP3 of the output and of a reference column in one record")
+    time = uneven_time(60e-9, 1e-12, 3e-12)
+    wrdata.write(
+        tmp_path / twotone.DATA_FILE,
+        {
+            "time": time,
+            "v(rfout)": amplifier_output(time, *output_im3),
+            "v(rfoutb)": reference_output(time, *reference_im3),
+        },
+    )
+    figures = run(tmp_path, "--reference-column", "v(rfoutb)")
+    assert figures["iip3_dbm"] == pytest.approx(-3.0 if output_im3[1] == -64.0 else -2.0, abs=0.02)
+    assert figures["iip3_reference_dbm"] == pytest.approx(-3.0 if reference_im3[1] == -64.0 else -2.0, abs=0.02)
+    assert figures["gain_reference_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["iip3_drop_db"] == pytest.approx(drop, abs=0.02)
+
+
+def test_missing_or_same_reference_column_fails(tmp_path):
+    print("a reference column that is absent or is the output itself")
+    time = uneven_time(60e-9, 1e-12, 3e-12)
+    write_output(tmp_path, time, amplifier_output(time, -70.0, -64.0))
+    with pytest.raises(MeasurementError, match="no column 'v\\(rfoutb\\)'"):
+        run(tmp_path, "--reference-column", "v(rfoutb)")
+    with pytest.raises(MeasurementError, match="is the output column"):
+        run(tmp_path, "--reference-column", "v(rfout)")
+
+    # without the option no reference figure is printed
+    assert "iip3_drop_db" not in run(tmp_path)
