@@ -65,11 +65,11 @@ Ports
    * - RFIN
      - input
      - RF input from a 50 ohm source, through the bond pad (150 fF) and Lb;
-       DC-blocked inside the core
+       DC-blocked inside the core; ESD diodes to VCC and GND (rf_esd)
    * - RFOUT
      - output
      - RF output into 50 ohm, through the bond pad (150 fF); DC-blocked by
-       Cout
+       Cout; ESD diodes to VCC and GND (rf_esd)
    * - EN
      - input
      - enable, active high, 0 to VCC
@@ -132,6 +132,13 @@ Operating conditions and ratings
      - VCC
      - V
      - driven through 1 kohm in every run
+   * - ESD at RFIN and RFOUT, human-body model
+     -
+     - 2
+     - kV
+     - the rating of the kit's diodevdd_2kv and diodevss_2kv cells, which no
+       bench here simulates; the rail clamp from VCC to GND must come from
+       the chip's pad ring
    * - RF input power per tone, two tones, codes 0 to 2
      -
      - -26.8
@@ -330,6 +337,99 @@ K falls at 10 GHz and the largest delta at 0.1 GHz at every corner:
 delta approaches 1 only at 0.1 GHz, where both ports reflect through their
 DC blocks and the loss alone keeps it below 1. In the band it is small: the
 model gives 0.025 to 0.044 at 1.6 GHz.
+
+Pad protection
+--------------
+
+Each RF pad carries one rf_esd cell: the kit's diodevdd_2kv from the pad
+to VCC and its diodevss_2kv from GND to the pad. At RFIN the cell sits on
+the pad side of Lb, and at RFOUT after Cout, so that both pads stay at the
+0 V that the 50 ohm ports give them and both diodes are reverse-biased.
+The 2 kV cells are the smallest of the kit's rated cells. The 4 kV cells
+would double both junctions, and with them the capacitance at each pad.
+An ESD strike on a pad is carried to a rail by a diode, and from VCC on to
+GND by the chip's rail clamp, which is part of the pad ring and not of
+this IP.
+
+The cell is drawn (layout/rf_esd.tcl) and simulated from a netlist taken
+from its drawing: the diodes from the kit's KLayout LVS deck and the wiring
+capacitance from Magic. The capacitance that one cell adds at its pad, at
+1.6 GHz with the pad at 0 V and VCC at the corner's supply, is the row
+pad_capacitance of `signoff run signoff/rf_esd.toml` (extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 8
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - Capacitance added at the pad, junctions and wiring (limit 80)
+     - 76.9
+     - 74.3
+     - 79.5
+     - 73.9
+     - fF
+   * - The same, junctions alone (schematic)
+     - 52.3
+     - 49.6
+     - 54.8
+     - 49.2
+     - fF
+   * - Conductance at the pad at 1.6 GHz
+     - 0.94
+     - 0.84
+     - 1.04
+     - 0.83
+     - uS
+
+The wiring adds 24.7 fF at the pad, most of it inside the kit cells' own
+interleaved combs. At slow_hot the cell lies 0.5 fF inside its 80 fF limit,
+so a pad metal or strap of the integrator's adds to the input's
+capacitance beyond this figure.
+
+Lb, Le and LL were re-centred with the cells in place: Lb is 10.2 nH, Le
+0.75 nH and LL 7.3 nH. The cost of the protection is measured against the
+same parts without rf_esd in the same run (esd_cost and esd_iip3 benches of
+`signoff run signoff/lna.toml`, extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 8
+
+   * - Cost against the same circuit without the diodes
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - S11 at 1.6 GHz, worst code (limit 0.5)
+     - ESD_S11_TT
+     - ESD_S11_SC
+     - ESD_S11_SH
+     - ESD_S11_FC
+     - dB
+   * - Noise figure at code 0 (limit 0.05 at tt)
+     - ESD_NF_TT
+     - ESD_NF_SC
+     - ESD_NF_SH
+     - ESD_NF_FC
+     - dB
+   * - IIP3 drop, two tones of -30 dBm (limit 0.3 at tt)
+     - ESD_IIP3_TT
+     -
+     -
+     -
+     - dB
+
+A negative cost means that the circuit with the diodes does better, since
+the amplifier is centred with them. The S11 cost is largest at fast_cold in
+code 3, whose match the pad capacitance detunes most. The supply current
+with EN low is ESD_OFF uA at fast_cold (function bench), of which the
+diodes' reverse leakage at 2.1 V is a few pA.
 
 Gain states
 -----------

@@ -495,3 +495,69 @@ generator now groups a cap_cmim from B2 to VCC with the cascode bias, a test
 case in tests/test_noise_groups.py holds it, and the table was written again
 from the noise bench at tt: the bypass and the rest of the cascode bias give
 0.009% of the output noise at code 0 and 0.020% at code 3.
+
+Pad capacitance of the first rf_esd drawing
+-------------------------------------------
+
+The first rf_esd drawing left 3 um between the two diode cells and joined
+their PAD bars with a Metal2 strap and a Metal3 strap over it. The cell then
+added 82.0 fF at slow_hot against its 80 fF row (`signoff sim
+signoff/rf_esd.toml esd_capacitance --corner slow_hot`, extracted). The kit
+cells' own interleaved combs already carry about 24.6 fF to the rails,
+measured by extracting the two bare cells, and the straps added about
+2.6 fF, where the pad plan had left about 25 fF for all the metal. The
+pad diode is now mirrored and placed 0.6 um from the other cell, so that
+the two PAD bars lie one on the other and no PAD strap is drawn. The pad's
+wiring fell to 24.7 fF, about the bare cells' own, and the cell adds
+79.5 fF at slow_hot. Nothing is left to trim in the drawing.
+
+Swap fault that shorted the pad to VCC
+--------------------------------------
+
+The first patch of the planted fault rf_esd_diode_swapped placed the pad
+diode unmirrored and left the full VCC via array of the design in place.
+The vias then fell on the moved PAD bar, and the kit's LVS deck saw one net
+PAD|VCC, so the netlist generator stopped on a terminal of no labelled
+net. The patch now also keeps the VCC vias within the moved bar, so that
+the fault is a clean swap of the diode's pad and supply terminals, which
+LVS reports as a diodevdd_2kv on (gnd pad vcc).
+
+S11 cost of the diodes at fast_cold
+-----------------------------------
+
+With Le at 0.7 nH the diodes cost 0.50 to 0.55 dB of S11 at fast_cold in
+code 3 against the same circuit without them, at every Lb from 9.5 to
+10.1 nH (esd_cost bench, extracted blocks), against the 0.5 dB of the row
+esd_s11_cost. The pad capacitance detunes that code's match, whose S11 is
+the worst of the corner. Le went to 0.75 nH, where the cost is 0.46 dB
+(0.49 to 0.51 dB at 0.72 nH and 0.41 to 0.42 dB at 0.78 nH), and Lb to
+10.2 nH, which sets the worst S11 of slow_hot (-14.02 dB) and of fast_cold
+(-13.68 dB, code 3) about equal.
+
+Noise contributors without a group for the pad diodes
+-----------------------------------------------------
+
+With rf_esd at both pads, sweeps/noise_contributors.py stopped with "no
+group for device d.xdut.xesdin.xd1.diodevdd_2kv" and wrote a failed record
+as its table. The generator now groups every device under xdut.xesdin and
+xdut.xesdout as RFIN_protection and RFOUT_protection, a test case in
+tests/test_noise_groups.py holds both, and the table was written again at
+tt: the input's diodes give 0.017% of the output noise at code 0.
+
+Operating point of the header fault with the pad diodes
+-------------------------------------------------------
+
+With rf_esd at both pads, the planted fault header_from_en (the cascode
+divider's header driven from EN) was no longer caught: the sparam bench's
+operating point failed at fast_cold ("Transient op failed, timestep too
+small"), so the fault run of spec:s21 gave no value there and signoff
+counted no item as failed. Without the diodes, or with only the input's,
+the same faulted circuit converged, but to a different state at each try
+(S21 of 18.0 dB and of -30.1 dB at fast_cold). With the divider open, CX
+and B2 have no unique DC solution. Ties of 1e12 ohm on every node (ngspice's
+rshunt) converged at fast_cold but failed at slow_hot, and gmin and source
+stepping or more iterations did not help. Ties of 1e11 ohm converge at
+every corner, where the faulted amplifier gives S21 of -48 to -55 dB, as
+the dead cascode should. The sparam bench now sets rshunt=1e11, which moves
+the healthy amplifier's supply current by under 0.1% and its S21 by under
+0.01 dB.

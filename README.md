@@ -2,14 +2,15 @@
 
 This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz, with a programmable gain step. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load, and it reaches the noise match and the power match at the same source impedance. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
 
-The common-base stage is an array of eight equal units that steers part of Q1's signal current away from the load, so S21 steps by 6 dB a code while the input match and the input stage's noise stay as they are. A control logic with a three-wire write port sets the code, and reset or a missing logic supply gives code 0, the specified state. The core (lna_core) and the output match (output_match) are drawn in Magic, each from a Tcl script, and every figure below comes from their extracted netlists. The four coils (Lb, Le, the load coil LL and DUMP's feed coil Ld) are lumped models outside the drawn blocks, and the control logic is outside them too. RFIN and RFOUT each reach the outside through a bond pad.
+The common-base stage is an array of eight equal units that steers part of Q1's signal current away from the load, so S21 steps by 6 dB a code while the input match and the input stage's noise stay as they are. A control logic with a three-wire write port sets the code, and reset or a missing logic supply gives code 0, the specified state. The core (lna_core), the output match (output_match) and the pad protection (rf_esd, one at each RF pad) are drawn in Magic, each from a Tcl script, and every figure below comes from their extracted netlists. The four coils (Lb, Le, the load coil LL and DUMP's feed coil Ld) are lumped models outside the drawn blocks, and the control logic is outside them too. RFIN and RFOUT each reach the outside through a bond pad, and each pad carries the kit's 2 kV ESD diodes to VCC and to GND.
 
 ```
  VCC ──(bond wire)──┬───────────────────────────────────────────┐
                     │         output_match (drawn)    damped decoupling
                     LL (coil, Q 15) ║ RL               Rd + Cdec (cap_cmim)
                     │                                   load = LL + output_match
-                    C2 ──── Cout ──── RFOUT ── pad (150 fF) ── 50 ohm
+                    C2 ──── Cout ──── RFOUT ──┬── pad (150 fF) ── 50 ohm
+                                               rf_esd (drawn): diodevdd_2kv to VCC, diodevss_2kv to GND
    ┌──────────────── lna_core (drawn unit) ─────────────────────────┐
    │ cb_steer   unit 0 + units 1..7 (QLk to C2, QDk to DUMP) on CX   │
    │            DUMP ◄── RD (47 ohm) + CD (59 pF) ◄── VCC            │
@@ -20,7 +21,8 @@ The common-base stage is an array of eight equal units that steers part of Q1's 
    │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias_mirror ◄── IREF             │ 4 reference units, Rmatch, CL,
    │                              EN ── inverter ── ENB              │ CF + CFB + CF2, EN inverter
    └──────────────────────────── E1 ────────────────────────────────┘
- RFIN ── pad ── Lb (coil) ── IN              E1 ── Le (coil) ── GND
+ RFIN ──┬── pad ── Lb (coil) ── IN           E1 ── Le (coil) ── GND
+        rf_esd (drawn): diodevdd_2kv to VCC, diodevss_2kv to GND
  VCC ── Ld (coil) ── DUMP
  SCLK, SDATA, SEN, RSTN ── lna_ctrl (logic on VDD) ── U1..U7
 ```
@@ -174,7 +176,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characte
 
 ## Layout
 
-![lna_core and output_match layout](doc/layout.png)
+![lna_core, output_match and rf_esd layout](doc/layout.png)
 
 layout/lna_core.tcl draws the core in Magic. Every device cell comes from the kit's KLayout PCells (layout/devices.py, one PCell at a time) and is read into Magic with `gds readonly true`, except the MOS devices, which come from Magic's own generator. layout/bias.tcl draws the bias section, layout/steer.tcl the steering array and layout/control.tcl the unit controls, each as a cell of its own, and every strap is painted at explicit coordinates. The core passes the kit's DRC with zero errors and matches its schematic in LVS. Its area is 101,415 um2, against 68,936 um2 before the gain step, and its extracted wiring is 3,584 fF.
 
@@ -183,6 +185,8 @@ Q1's 14 units and the four reference units stand in one column of 18 rows in one
 Most of the area is capacitance, and the core was compacted by placing it over the devices. The 15 base bypasses and the CX reservoir lie over the steering array, and the B2 bypass over the unit controls. DUMP's 59 pF (39,375 um2 of cap_cmim) lies under the array and over the straps that join the bias section to it, and the reference filter and the input DC block stand at the left edge.
 
 layout/output_match.tcl draws the output match beside the core (on the right of the picture), from the same PCells: RL and Rd as rppd, Cout as one cap_cmim 28 um square with its bottom plate on C2 and its top plate on RFOUT, and the supply decoupling as four Cdec pieces of 75 um, the largest that MIM.g allows, with their bottom plates joined on Metal5 to GND. The C2 and RFOUT straps are a few um long, and the cell adds 11.4 fF to C2 and 4.4 fF to RFOUT in Magic's extraction. Its pins C2, RFOUT, VCC and GND are labelled on metal. It is 29,664 um2, passes DRC with zero errors and matches its schematic in LVS (`signoff run signoff/output_match.toml`), and LL stays a lumped coil outside it, in the top level's subcircuit `load`.
+
+layout/rf_esd.tcl draws the pad protection (bottom right of the picture) from the kit's own diodevdd_2kv and diodevss_2kv cells, read from sg13g2_pr.gds. The pad diode is mirrored and placed 0.6 um from the other cell, so that the two cells' PAD bars lie one on the other and no PAD strap adds capacitance. VCC and GND join each cell's supply bar and the other cell's ring on Metal3, through via arrays along the whole bars. The cell is 22.5 um by 40.1 um (902 um2), passes DRC with zero errors and matches its schematic in LVS. Magic extracts no ESD diode (the kit's Magic notes), so layout/rf_esd_netlist.py writes the cell's netlist from its drawing: the diodes and their nets from the kit's KLayout LVS deck run on the GDS, and every wiring capacitor of Magic's extraction of the same cell (53.6 fF, of which 24.7 fF is at the pad and the rest between VCC and GND). signoff simulates that netlist wherever rf_esd is placed, and matches it against the schematic. The pad's own metal and its connection to the bond pad are the integrator's, and no row counts them.
 
 layout/rules.py measures two of the kit's rules again on the built GDS, with KLayout's Python module. The farthest N+ point outside a well lies 2.10 um from a substrate tie (LU.b allows 20 um), and no space beside a wide line is below the wide-metal rules. There is no TopMetal2 in the core.
 
@@ -235,16 +239,16 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 14 min 23 s of wall time and 92 min of CPU (user plus system), 2 min above the aim of 90 min of CPU. The function bench took 4.4 to 7.3 min of CPU at each of its four corners in its trial runs, since it holds each code only as long as its reading needs and integrates the tone trapezoidally at steps of about 7 ps, and the 30 mismatch samples of the noise bench take about 15 min. With the supply-dip bench and the drawn output match, and the function bench on Gear's rule at about 3.5 ps, CI took 19 min 25 s and 110 min of CPU; before the function bench's trim of its held codes it took 23 min 7 s and 142 min. doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs at each of the four analog corners, although its figures do not depend on them; each run took about 1 min of wall time in the sign-off run above. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 14 min 23 s of wall time and 92 min of CPU (user plus system), 2 min above the aim of 90 min of CPU. The function bench took 4.4 to 7.3 min of CPU at each of its four corners in its trial runs, since it holds each code only as long as its reading needs and integrates the tone trapezoidally at steps of about 7 ps, and the 30 mismatch samples of the noise bench take about 15 min. With the supply-dip bench and the drawn output match, and the function bench on Gear's rule at about 3.5 ps, CI took 19 min 25 s and 110 min of CPU; before the function bench's trim of its held codes it took 23 min 7 s and 142 min. doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
-| `xschem/` | the six leaf cells (cascode, cb_steer, bias_mirror, cascode_bias, level_up, output_match) |
+| `xschem/` | the seven leaf cells (cascode, cb_steer, bias_mirror, cascode_bias, level_up, output_match, rf_esd) |
 | `netlist/` | the hand-written levels above: `lna_core.spice` and `lna.spice` (with `load`, the load coil and the output match) |
 | `models/coil.spice` | the lumped coil with Q = 15 at 1.6 GHz |
-| `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`), its bias section (`bias.tcl`), its steering array (`steer.tcl`) and its unit controls (`control.tcl`), the Magic script of the output match (`output_match.tcl`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
+| `layout/` | the device cells (`devices.py`), the Magic scripts of the core (`lna_core.tcl`), its bias section (`bias.tcl`), its steering array (`steer.tcl`) and its unit controls (`control.tcl`), the Magic scripts of the output match (`output_match.tcl`) and the pad protection (`rf_esd.tcl`), the generator of the pad protection's netlist from its drawing (`rf_esd_netlist.py`), the rule script (`rules.py`) and the layout picture (`plot.py`) |
 | `benches/` | the ngspice decks, and the generator of the function bench's write-port sources (`write_port.py`) |
 | `rtl/` | the gain-step control logic (`lna_ctrl.sv`) |
 | `tb/` | its Icarus testbenches, the model of the steering array and the runner of the bench `logic` (`run_logic.sh`) |
