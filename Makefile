@@ -20,10 +20,8 @@ CROSSING_RUNS := build/crossings
 TOUCHSTONE := build/touchstone
 CORNERS := tt slow_cold slow_hot fast_cold
 SWEEP_RUNS := build/sweeps
-# runs at a time in the sweeps, and the large-signal sweeps' power grid (dBm, dB)
+# runs at a time in the sweeps
 PARALLEL ?= 2
-SWEEP_LOWEST ?= -40
-SWEEP_STEP ?= 4
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's own Python, which loads the kit's PCells
@@ -207,8 +205,7 @@ sweeps: netlists layout venv
 	@mkdir -p $(SWEEP_RUNS)
 	@status=0; \
 	python3 sweeps/model_sweep.py --runs $(SWEEP_RUNS) || status=1; \
-	python3 sweeps/large_signal.py --lowest $(SWEEP_LOWEST) --step $(SWEEP_STEP) \
-	  --parallel $(PARALLEL) || status=1; \
+	python3 sweeps/large_signal.py --parallel $(PARALLEL) || status=1; \
 	python3 sweeps/en_threshold.py --parallel $(PARALLEL) || status=1; \
 	python3 sweeps/noise_contributors.py --parallel $(PARALLEL) || status=1; \
 	exit $$status
