@@ -33,86 +33,90 @@ Every figure in this table is from the extracted blocks at typical (tt, 2.0 V, 2
 
 | code | units to C2 | S21 (dB) | noise figure (dB) | source |
 |---|---|---|---|---|
-| 0 | 8 | 17.91 | 1.10 | extracted, steps and noise_steps |
-| 1 | 4 | 11.56 | 2.15 | extracted, steps and noise_steps |
-| 2 | 2 | 5.69 | 3.89 | extracted, steps and noise_steps |
-| 3 | 1 | -0.23 | 6.53 | extracted, steps and noise_steps |
+| 0 | 8 | 17.73 | 1.11 | extracted, steps and noise_steps |
+| 1 | 4 | 11.38 | 2.21 | extracted, steps and noise_steps |
+| 2 | 2 | 5.53 | 4.01 | extracted, steps and noise_steps |
+| 3 | 1 | -0.38 | 6.69 | extracted, steps and noise_steps |
 
-S11 at 1.6 GHz is -23.44 dB at code 0 and no worse at any other code at tt (extracted, steps). Over the corners the worst S11 of any code is -13.57 dB (slow_hot, code 0), and at fast_cold it rises from -18.07 dB at code 0 to -14.80 dB at code 3. S22 is at most -16.5 dB in every code at tt and at most -11.93 dB over every code and corner (fast_cold, code 1).
+S11 at 1.6 GHz is -23.07 dB at code 0 and no worse at any other code at tt (extracted, steps). Over the corners the worst S11 of any code is -14.02 dB at slow_hot (code 0) and -13.68 dB at fast_cold, where it rises from -16.89 dB at code 0 to -13.68 dB at code 3. S22 is at most -18.1 dB in every code at tt and at most -12.19 dB over every code and corner (fast_cold, code 1).
 
-Only the share of Q1's collector current that reaches C2 changes with the code. The noise figure rises in the low codes, because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The project's stretch row nf_code3 prints code 3 against the specification's 2.5 dB, which binds code 0 alone. It is unmet (5.29 to 7.98 dB over the corners) and gates nothing.
+Only the share of Q1's collector current that reaches C2 changes with the code. The noise figure rises in the low codes, because splitting Q1's current adds partition noise at C2, which Le does not degenerate. The project's stretch row nf_code3 prints code 3 against the specification's 2.5 dB, which binds code 0 alone. It is unmet (5.48 to 8.10 dB over the corners) and gates nothing.
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/lna.toml` on this tree (18 min 5 s on 8 cores with `-j 6`), unless its row names `signoff run signoff/lna_core.toml` or `signoff run signoff/output_match.toml`. The function bench's figures come from the same configuration's run in CI on a clean clone of this tree, because that bench's integration changed after the first run (see doc/failures.rst); every other figure of that CI run matched the first run's to the last digit. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
+Every figure in this section comes from `signoff run signoff/lna.toml` on this tree (22 min 23 s on 8 cores with `-j 4`, beside other runs), unless its row names `signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` or `signoff run signoff/rf_esd.toml`. The sparam bench's figures come from its reruns at each corner after its nodes were tied to ground through 1e11 ohm (see doc/failures.rst), which moved them by under 0.01 dB. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". rf_esd is simulated from build/layout/rf_esd_extracted.spice, the netlist that layout/rf_esd_netlist.py takes from its drawing, which cells.spice shows as "extracted by the project". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 12 | 17.91 | 18.71 | 16.22 | 19.26 | extracted, sparam |
-| S11 at 1.6 GHz (dB) | at most -10 | -23.44 | -18.32 | -13.57 | -18.07 | extracted, sparam |
-| lowest K, 0.1 to 10 GHz | above 1 | 6.87 | 5.66 | 7.60 | 6.22 | extracted, sparam |
+| S21 at 1.6 GHz (dB) | at least 12 | 17.74 | 18.54 | 16.11 | 19.01 | extracted, sparam |
+| S11 at 1.6 GHz (dB) | at most -10 | -23.07 | -17.72 | -14.03 | -16.86 | extracted, sparam |
+| lowest K, 0.1 to 10 GHz | above 1 | 5.95 | 5.45 | 7.19 | 5.02 | extracted, sparam |
 | largest delta, 0.1 to 10 GHz | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, sparam |
-| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.10 | 0.87 | 1.50 | 0.78 | extracted, noise |
-| noise figure, stretch (dB) | at most 1.8 at tt | 1.10 | | | | extracted, noise |
-| IIP3 (dBm) | at least -16 | -8.32 | -8.10 | -7.97 | -8.52 | extracted, iip3 |
-| supply power with VDD (mW) | at most 10 at tt | 6.89 | | | | extracted, dc |
+| noise figure at 1.6 GHz (dB) | at most 2.5 | 1.11 | 0.89 | 1.52 | 0.79 | extracted, noise |
+| noise figure, stretch (dB) | at most 1.8 at tt | 1.11 | | | | extracted, noise |
+| IIP3 (dBm) | at least -16 | -7.85 | -7.63 | -7.62 | -7.97 | extracted, iip3 |
+| supply power with VDD (mW) | at most 10 at tt | 6.87 | | | | extracted, dc |
 | largest HBT VCE at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, dc |
 | largest HBT VCE with EN low at 2.1 V (V) | at most 1.3 | 1.050 | 1.050 | 1.051 | 1.050 | extracted, dc |
 | largest HBT VCE over the EN edges at 2.1 V (V) | at most 1.3 | 1.150 | 1.151 | 1.131 | 1.158 | extracted, edges |
 | largest HBT VCE over a 100 ns supply ramp to 2.1 V (V) | at most 1.3 | 1.132 | 1.137 | 1.151 | 1.101 | extracted, powerup |
 | largest HBT VCE over a dip of VCC from 2.1 to 1.2 V, codes 0 and 3 (V) | at most 1.3 | 1.134 | 1.202 | 1.145 | 1.151 | extracted, brownout |
 | largest HBT VCE of the core at 2.1 V (V) | at most 1.3 | 1.053 | 1.112 | 1.060 | 1.090 | extracted, core_dc of lna_core.toml |
-| transient gain after the EN edge and two writes (dB) | at least 12 | 17.85 | 18.66 | 16.16 | 19.21 | extracted, function |
+| transient gain after the EN edge and two writes (dB) | at least 12 | 17.68 | 18.48 | 16.05 | 18.95 | extracted, function |
 | turn-on, EN edge to 5% (us) | at most 5 | 0.18 | 0.23 | 0.20 | 0.17 | extracted, function |
 | reference loop step overshoot (%) | at most 25 | 0 | 0 | 0 | 18.8 | extracted, reference_step |
-| largest step error (dB) | at most 1 | 0.33 | 0.36 | 0.19 | 0.53 | extracted, steps |
-| worst S11 over the codes (dB) | at most -10 | -23.44 | -18.32 | -13.57 | -14.80 | extracted, steps |
-| worst S22 over the codes (dB) | at most -10 | -16.54 | -18.42 | -17.54 | -11.93 | extracted, steps |
-| lowest K over the codes | above 1 | 6.87 | 5.66 | 7.60 | 6.22 | extracted, steps |
+| largest step error (dB) | at most 1 | 0.33 | 0.37 | 0.20 | 0.53 | extracted, steps |
+| worst S11 over the codes (dB) | at most -10 | -23.07 | -17.72 | -14.02 | -13.68 | extracted, steps |
+| worst S22 over the codes (dB) | at most -10 | -18.10 | -20.30 | -19.18 | -12.19 | extracted, steps |
+| lowest K over the codes | above 1 | 5.95 | 5.46 | 7.19 | 5.02 | extracted, steps |
 | largest delta over the codes | below 1 | 0.977 | 0.975 | 0.969 | 0.981 | extracted, steps |
 | largest HBT VCE through codes 0 to 3 to 0 at 2.1 V (V) | at most 1.3 | 1.149 | 1.206 | 1.132 | 1.191 | extracted, gain_change |
-| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0007 | 0.0014 | 0.0030 | 0.0013 | extracted, vdd_loss |
+| S21 after VDD is removed, from code 0 (dB) | at most 1 | 0.0011 | 0.0011 | 0.0028 | 0.0012 | extracted, vdd_loss |
 | logic testbench failures | 0 | 0 | | | | RTL, logic |
 | logic outputs unknown after reset | 0 | 0 | | | | RTL, logic |
 | routed logic, worst setup and hold slack (ns) | at least 0 | 9.74, 0.14 | | | | routed, flow |
 | routed logic, violations after detailed routing | 0 | 0 | | | | routed, flow |
 | logic testbench failures on the routed netlist | 0 | 0 | | | | gates, flow |
-| Ropt of the input stage (ohm) | 45 to 55 at tt | 48.99 | | | | extracted, noise |
-| frequency of S21's peak (GHz) | 1.5 to 1.7 at tt | 1.51 | | | | extracted, sparam |
+| Ropt of the input stage (ohm) | 45 to 55 at tt | 49.46 | | | | extracted, noise |
+| frequency of S21's peak (GHz) | 1.5 to 1.7 at tt | 1.515 | | | | extracted, sparam |
 | largest \|Z\| that VCC sees, 0.1 to 10 GHz (ohm) | at most 10 | 7.67 | 7.17 | 7.18 | 8.37 | extracted output match, supply_impedance of output_match.toml |
 | farthest N+ point from a substrate tie (um) | at most 20 | 2.10 | | | | layout, layout_rules of lna_core.toml |
 | spaces below the wide-metal rules | 0 | 0 | | | | layout, layout_rules of lna_core.toml |
-| model S21 error (dB) | at most 0.5 | 0.21 | 0.24 | 0.11 | 0.19 | model against extracted, model |
-| model S11 at 1.6 GHz (dB) | at most -10 | -26.40 | -19.10 | -14.23 | -15.91 | model, model |
-| model S21 error over the codes (dB) | at most 0.5 | 0.21 | 0.24 | 0.15 | 0.25 | model against extracted, model |
+| model S21 error (dB) | at most 0.5 | 0.21 | 0.24 | 0.10 | 0.21 | model against extracted, model |
+| model S11 at 1.6 GHz (dB) | at most -10 | -25.50 | -18.57 | -15.07 | -14.44 | model, model |
+| model S21 error over the codes (dB) | at most 0.5 | 0.21 | 0.24 | 0.12 | 0.24 | model against extracted, model |
+| S11 cost of the pad diodes, worst code (dB) | at most 0.5 | -0.95 | -0.34 | -0.43 | 0.46 | extracted, esd_cost |
+| noise figure cost of the pad diodes (dB) | at most 0.05 at tt | -0.003 | | | | extracted, esd_cost |
+| IIP3 cost of the pad diodes (dB) | at most 0.3 at tt | -0.06 | | | | extracted, esd_iip3 |
+| capacitance that one rf_esd adds at its pad (fF) | at most 80 | 76.9 | 74.3 | 79.5 | 73.9 | extracted rf_esd, esd_capacitance of rf_esd.toml |
 
-The rows of the reference loop, the EN edges, the supply ramp, the supply dip, the disabled state, the gain step, S22, the VDD loss, the supply impedance, the model's S11 and the two layout rules are the project's own. The mismatch rows ran 30 fixed-seed samples at tt on the extracted blocks. S21 stayed between 17.66 and 18.19 dB, the noise figure between 1.084 and 1.108 dB, the supply power between 6.56 and 7.23 mW (limit 10 mW), and the largest step error between 0.16 and 0.48 dB (limit 1 dB).
+The rows of the reference loop, the EN edges, the supply ramp, the supply dip, the disabled state, the gain step, S22, the VDD loss, the supply impedance, the model's S11, the pad diodes' costs and capacitance and the two layout rules are the project's own. Each cost row compares the amplifier with the same parts without rf_esd, placed beside it in the same deck, and a negative cost means that the circuit with the diodes does better, since it is centred with them. The mismatch rows ran 30 fixed-seed samples at tt on the extracted blocks. S21 stayed between 17.50 and 18.00 dB, the noise figure between 1.102 and 1.126 dB, the supply power between 6.54 and 7.21 mW (limit 10 mW), and the largest step error between 0.16 and 0.50 dB (limit 1 dB). The S21 samples ran before the sparam bench's ties of 1e11 ohm.
 
 The benches print more figures than the rows judge. These come from the same run of signoff/lna.toml, on the extracted blocks.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
-| Ropt of the input stage (ohm) | 49.0 | 47.7 | 43.2 | 56.3 | noise |
-| Xopt of the input stage (ohm) | 77.4 | 70.8 | 72.8 | 79.7 | noise |
-| NFmin of the input stage (dB) | 0.50 | 0.37 | 0.76 | 0.31 | noise |
-| S22 at 1.6 GHz, code 0 (dB) | -19.5 | -22.5 | -20.7 | -13.6 | sparam |
-| frequency of S21's peak (GHz) | 1.51 | 1.44 | 1.44 | 1.60 | sparam |
-| S21 at 0.9 and 2.4 GHz (dB) | 11.2, 12.0 | 13.5, 12.7 | 10.5, 9.4 | 11.9, 14.7 | sparam |
-| frequency of the lowest K (GHz) | 10 | 10 | 10 | 10 | sparam |
-| S21 at codes 1, 2 and 3 (dB) | 11.56, 5.69, -0.23 | 12.33, 6.52, 0.65 | 10.00, 4.13, -1.80 | 12.70, 6.85, 0.94 | steps |
-| DUMP's share of C2 below code 3's signal (dB) | 32.5 | 33.8 | 34.1 | 30.5 | steps |
+| Ropt of the input stage (ohm) | 49.5 | 48.2 | 43.6 | 56.8 | noise |
+| Xopt of the input stage (ohm) | 77.3 | 70.7 | 72.6 | 79.7 | noise |
+| NFmin of the input stage (dB) | 0.50 | 0.38 | 0.77 | 0.31 | noise |
+| S22 at 1.6 GHz, code 0 (dB) | -20.7 | -24.3 | -22.4 | -13.9 | sparam |
+| frequency of S21's peak (GHz) | 1.51 | 1.45 | 1.44 | 1.60 | sparam |
+| S21 at 0.9 and 2.4 GHz (dB) | 11.2, 11.9 | 13.5, 12.6 | 10.5, 9.3 | 11.9, 14.5 | sparam |
+| frequency of the lowest K (GHz) | 0.62 | 4.4 | 0.65 | 0.60 | sparam |
+| S21 at codes 1, 2 and 3 (dB) | 11.38, 5.53, -0.38 | 12.14, 6.34, 0.48 | 9.90, 4.03, -1.88 | 12.45, 6.61, 0.72 | steps |
+| DUMP's share of C2 below code 3's signal (dB) | 32.9 | 34.2 | 34.5 | 30.9 | steps |
 | largest HBT VCE over the supply dip at code 0 and at code 3 (V) | 1.134, 1.133 | 1.202, 1.201 | 1.145, 1.145 | 1.151, 1.149 | brownout |
 | Q1's least VCE through the code changes at 1.9 V (V) | 0.81 | 0.76 | 0.82 | 0.78 | gain_change |
 | settling after a code change, to 0.5 dB (ns) | 28 | 32 | 35 | 23 | gain_change |
-| gain at code 3 in the whole circuit (dB) | -0.30 | 0.58 | -1.88 | 0.89 | function |
-| settling after SEN, code 3 and code 0 (ns) | 32, 30 | 36, 33 | 39, 43 | 25, 21 | function |
+| gain at code 3 in the whole circuit (dB) | -0.45 | 0.41 | -1.96 | 0.67 | function |
+| settling after SEN, code 3 and code 0 (ns) | 31, 30 | 36, 33 | 39, 43 | 25, 21 | function |
 | VDD's static current at code 0 (uA) | 0.0002 | 0.0000 | 0.0001 | 0.0003 | dc |
 | supply current with EN low (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
-| overshoot of the supply current at turn-on (%) | 1.6 | 0.9 | 0.2 | 4.6 | function |
+| overshoot of the supply current at turn-on (%) | 1.6 | 0.9 | 0.2 | 4.5 | function |
 
-Ropt is held within 10% of 50 ohm at typical, where it is 49.0 ohm. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks. The gain change is read at 2.1 V, and the level shifters flip at slow_cold there with VDD at 1.08 V. The noise match is held by the row ropt (Ropt within 10% of 50 ohm at tt).
+Ropt is held within 10% of 50 ohm at typical, where it is 49.5 ohm. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks. The gain change is read at 2.1 V, and the level shifters flip at slow_cold there with VDD at 1.08 V. The noise match is held by the row ropt (Ropt within 10% of 50 ohm at tt).
 
-The output match was re-centred twice. On the band (finding J of "Review of the drawn core"), LL went to 7.3 nH, RL to 374 ohm and Cout to 1.10 pF. Then RFOUT became a bond pad of 150 fF and the output match was drawn (finding S3 of "Review of the pad plan"): with the pad and the extracted output match in place of its wire estimates, LL is 7.1 nH and Cout 28 um square (about 1.2 pF), while RL stays 374 ohm. S21 peaks at 1.51 GHz at tt, held between 1.5 and 1.7 GHz by the project's row band_centre. S22 over the four codes is at most -11.93 dB, at code 1 at fast_cold (code 0 gives -13.64 dB there), which meets the row s22 (-10 dB) but not its aim of -12 dB by 0.07 dB. A grid of LL and Cout showed that the fast corner's S22 and the band's centre pull apart, because the fast corner's lighter tank resonates higher.
+The output match was re-centred three times. On the band (finding J of "Review of the drawn core"), LL went to 7.3 nH, RL to 374 ohm and Cout to 1.10 pF. Then RFOUT became a bond pad of 150 fF and the output match was drawn (finding S3 of "Review of the pad plan"): with the pad and the extracted output match in place of its wire estimates, LL went to 7.1 nH and Cout to 28 um square (about 1.2 pF), while RL stays 374 ohm. With rf_esd at both pads, LL is 7.3 nH again, Le 0.75 nH and Lb 10.2 nH (finding S2). S21 peaks at 1.515 GHz at tt, held between 1.5 and 1.7 GHz by the project's row band_centre. S22 over the four codes is at most -12.19 dB, at code 1 at fast_cold (code 0 gives -13.87 dB there), which meets the row s22 (-10 dB) and its aim of -12 dB. A grid of LL showed that the fast corner's S22 and the band's centre still pull apart, because the fast corner's lighter tank resonates higher: 7.1, 7.3, 7.4 and 7.5 nH give -11.26, -12.18, -12.66 and -13.14 dB at fast_cold with the peak at 1.536, 1.520, 1.512 and 1.505 GHz at tt (with Lb at 9.95 nH and Le at 0.7 nH), so 7.3 nH keeps 15 MHz of the band's margin and 0.19 dB of the aim's.
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted blocks, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step, supply-dip and supply-impedance rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
 
