@@ -9,13 +9,14 @@ stage's optimum source resistance onto 50 ohm, the emitter coil Le sets the
 real part of the input impedance to 50 ohm, and the base coil Lb tunes out
 the rest. The common-base stage is an array of eight equal units that
 steers part of the signal current away from the load, which gives four gain
-states 6 dB apart. At typical and at full gain the amplifier gives 17.9 dB
-with a noise figure of 1.10 dB from 6.9 mW at 2.0 V. EN turns every current
+states 6 dB apart. At typical and at full gain the amplifier gives 17.7 dB
+with a noise figure of 1.11 dB from 6.9 mW at 2.0 V. Both RF pads carry
+the kit's 2 kV ESD diodes. EN turns every current
 off, and the part then draws under 0.12 uA.
 
 Every figure here comes from ngspice on lna_core and the output match
-extracted by Magic from their layouts (capacitance only), unless it is
-marked as the model's. The figures of the electrical characteristics, the
+extracted by Magic from their layouts (capacitance only) and on rf_esd's
+netlist taken from its drawing, unless it is marked as the model's. The figures of the electrical characteristics, the
 gain states, the stability and the model come from `signoff run
 signoff/lna.toml` on this tree. The EN-threshold, noise-contributor and
 model-sweep and large-signal figures come from the generators of `make
@@ -28,7 +29,8 @@ extremes of the four corners. The output is loaded with 50 ohm.
 Block diagram
 -------------
 
-The drawn blocks are lna_core and output_match. The four coils (Lb, Le,
+The drawn blocks are lna_core, output_match and rf_esd, one rf_esd at each
+RF pad. The four coils (Lb, Le,
 the load coil LL and DUMP's feed coil Ld) are lumped models with a Q of 15
 at 1.6 GHz, outside the drawn blocks. The control logic (lna_ctrl) is
 outside them too.
@@ -38,7 +40,8 @@ outside them too.
     VCC ──(bond wire)──┬────────────┬─────────────┐
                        LL (Q 15)    RL            Rd + Cdec to GND   output_match: RL, Cout,
                        │            │                                Rd and Cdec (drawn)
-                       C2 ──────────┴── Cout ── RFOUT ── pad (150 fF)
+                       C2 ──────────┴── Cout ── RFOUT ──┬── pad (150 fF)
+                                                      rf_esd: diodes to VCC and GND
     ┌──────────────── lna_core ─────────────────────────────────┐
     │  cb_steer: unit 0 and units 1 to 7, each 8 x npn13G2       │
     │    unit 0 and QLk: collector C2    QDk: collector DUMP     │
@@ -49,7 +52,8 @@ outside them too.
     │  IN ── Cdc ── B1 ◄── Rfeed ◄── bias mirror (N = 35) ◄── IREF
     │                     EN ── inverter ── ENB                  │
     └──────────────────────────── E1 ───────────────────────────┘
-    RFIN ── pad ── Lb ── IN          E1 ── Le ── GND
+    RFIN ──┬── pad ── Lb ── IN       E1 ── Le ── GND
+           rf_esd: diodes to VCC and GND
     VCC ── Ld ── DUMP                SCLK, SDATA, SEN, RSTN ── lna_ctrl ── U1 to U7
 
 Ports
@@ -186,83 +190,83 @@ named beside it.
      - Unit
      - Source, bench, worst corner
    * - S21 at 1.6 GHz
-     - 16.22
-     - 17.91
-     - 19.26
+     - 16.11
+     - 17.74
+     - 19.01
      - dB
      - extracted, sparam, slow_hot
    * - S11 at 1.6 GHz
-     - -23.44
-     - -23.44
-     - -13.57
+     - -23.07
+     - -23.07
+     - -14.03
      - dB
      - extracted, sparam, slow_hot
    * - S22 at 1.6 GHz
-     - -22.45
-     - -19.51
-     - -13.64
+     - -24.27
+     - -20.73
+     - -13.87
      - dB
      - extracted, sparam, fast_cold
    * - S12 at 1.6 GHz
-     - -44.57
-     - -43.66
-     - -43.13
+     - -42.67
+     - -41.95
+     - -41.50
      - dB
-     - extracted, sparam, slow_hot
+     - extracted, sparam, slow_cold
    * - Noise figure at 1.6 GHz, 290 K
-     - 0.78
-     - 1.10
-     - 1.50
+     - 0.79
+     - 1.11
+     - 1.52
      - dB
      - extracted, noise, slow_hot
    * - NFmin of the input stage
      - 0.31
      - 0.50
-     - 0.76
+     - 0.77
      - dB
      - extracted, noise, slow_hot
    * - Ropt of the input stage
-     - 43.2
-     - 49.0
-     - 56.3
+     - 43.6
+     - 49.5
+     - 56.8
      - ohm
      - extracted, noise
    * - Xopt of the input stage
-     - 70.8
-     - 77.4
+     - 70.7
+     - 77.3
      - 79.7
      - ohm
      - extracted, noise
    * - Input IP3, tones at 1.60 and 1.64 GHz
-     - -8.52
-     - -8.32
      - -7.97
+     - -7.85
+     - -7.62
      - dBm
      - extracted, iip3 at -30 dBm per tone, fast_cold
    * - Input IP3, model estimate
-     - -11.25
-     - -10.46
-     - -9.50
+     - -10.70
+     - -10.01
+     - -9.16
      - dBm
      - model, model
    * - Supply current, no signal
      - 3.18
      - 3.34
-     - 3.37
+     - 3.36
      - mA
      - extracted, function
    * - Supply power with IREF and VDD, no signal
      -
-     - 6.89
-     - 7.30
+     - 6.87
+     - 7.27
      - mW
      - extracted, dc (max at 2.1 V, fast_cold)
    * - Lowest Rollett K, 0.1 to 10 GHz
-     - 5.66
-     - 6.87
+     - 5.02
+     - 5.95
      -
      -
-     - extracted, sparam, slow_cold
+     - extracted, sparam, fast_cold
    * - Largest delta, 0.1 to 10 GHz
      -
      - 0.977
@@ -288,9 +292,9 @@ named beside it.
      - uA
      - extracted, dc
 
-Over 30 fixed-seed mismatch samples at tt, S21 lies between 17.66 and
-18.19 dB, the noise figure between 1.08 and 1.11 dB and the supply power
-between 6.56 and 7.23 mW. The input stage is the core with Le and the
+Over 30 fixed-seed mismatch samples at tt, S21 lies between 17.50 and
+18.00 dB, the noise figure between 1.10 and 1.13 dB and the supply power
+between 6.54 and 7.21 mW. The input stage is the core with Le and the
 output match, driven at IN, and its noise parameters come from a fit of six
 .noise runs at different source impedances. The noise figure refers to the
 whole amplifier from RFIN, with a noiseless 50 ohm source and 4 k 290 K R
@@ -299,20 +303,21 @@ of that source added.
 .. image:: sparam.png
    :alt: S11, S21 and S22 against frequency at every corner, extracted core
 
-S21 peaks at 1.51 GHz at tt (1.44 to 1.60 GHz over the corners), 0.12 dB
-above its value at 1.6 GHz. It is 11.2 dB at 0.9 GHz and 12.0 dB at 2.4 GHz
-at tt (10.5 to 13.5 dB and 9.4 to 14.7 dB over the corners), so the
+S21 peaks at 1.515 GHz at tt (1.44 to 1.60 GHz over the corners), 0.11 dB
+above its value at 1.6 GHz. It is 11.2 dB at 0.9 GHz and 11.9 dB at 2.4 GHz
+at tt (10.5 to 13.5 dB and 9.3 to 14.5 dB over the corners), so the
 amplifier gives little selectivity of its own and the receiver's filtering
 must come from elsewhere. S22 is worst at fast_cold, where the load's
-resonance moves up to 1.60 GHz. RFOUT's bond pad (150 fF) is part of the
-output match: LL (7.1 nH) and Cout (about 1.2 pF) were re-centred for it.
+resonance moves up to 1.60 GHz. RFOUT's bond pad (150 fF) and its rf_esd are part of the
+output match: LL (7.3 nH) and Cout (about 1.2 pF) were re-centred for them.
 
 Stability
 ---------
 
-K stays above 5.6 and delta below 1 from 0.1 to 10 GHz at every corner and
+K stays above 5.0 and delta below 1 from 0.1 to 10 GHz at every corner and
 code, from the ngspice S-parameters (sparam and steps benches). The lowest
-K falls at 10 GHz and the largest delta at 0.1 GHz at every corner:
+K falls near 0.6 GHz (4.4 GHz at slow_cold) and the largest delta at
+0.1 GHz at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -322,16 +327,16 @@ K falls at 10 GHz and the largest delta at 0.1 GHz at every corner:
      - Lowest K
      - Largest delta
    * - tt
-     - 6.87
+     - 5.95
      - 0.977
    * - slow_cold
-     - 5.66
+     - 5.45
      - 0.975
    * - slow_hot
-     - 7.60
+     - 7.19
      - 0.969
    * - fast_cold
-     - 6.22
+     - 5.02
      - 0.981
 
 delta approaches 1 only at 0.1 GHz, where both ports reflect through their
@@ -407,19 +412,19 @@ same parts without rf_esd in the same run (esd_cost and esd_iip3 benches of
      - fast_cold
      - Unit
    * - S11 at 1.6 GHz, worst code (limit 0.5)
-     - ESD_S11_TT
-     - ESD_S11_SC
-     - ESD_S11_SH
-     - ESD_S11_FC
+     - -0.95
+     - -0.34
+     - -0.43
+     - 0.46
      - dB
    * - Noise figure at code 0 (limit 0.05 at tt)
-     - ESD_NF_TT
-     - ESD_NF_SC
-     - ESD_NF_SH
-     - ESD_NF_FC
+     - -0.003
+     - -0.003
+     - -0.008
+     - -0.000
      - dB
    * - IIP3 drop, two tones of -30 dBm (limit 0.3 at tt)
-     - ESD_IIP3_TT
+     - -0.06
      -
      -
      -
@@ -428,7 +433,7 @@ same parts without rf_esd in the same run (esd_cost and esd_iip3 benches of
 A negative cost means that the circuit with the diodes does better, since
 the amplifier is centred with them. The S11 cost is largest at fast_cold in
 code 3, whose match the pad capacitance detunes most. The supply current
-with EN low is ESD_OFF uA at fast_cold (function bench), of which the
+with EN low is 0.113 uA at fast_cold (function bench), of which the
 diodes' reverse leakage at 2.1 V is a few pA.
 
 Gain states
@@ -451,35 +456,35 @@ guide (doc/control_logic.rst).
      - NF over corners (dB)
      - Source
    * - 0
-     - 17.91
-     - 16.22 to 19.26
-     - 1.10
-     - 0.78 to 1.50
+     - 17.73
+     - 16.11 to 19.00
+     - 1.11
+     - 0.79 to 1.52
      - extracted, steps and noise_steps
    * - 1
-     - 11.56
-     - 10.00 to 12.70
-     - 2.15
-     - 1.60 to 2.86
+     - 11.38
+     - 9.90 to 12.45
+     - 2.21
+     - 1.66 to 2.93
      - extracted, steps and noise_steps
    * - 2
-     - 5.69
-     - 4.13 to 6.85
-     - 3.89
-     - 3.02 to 4.98
+     - 5.53
+     - 4.03 to 6.61
+     - 4.01
+     - 3.15 to 5.08
      - extracted, steps and noise_steps
    * - 3
-     - -0.23
-     - -1.80 to 0.94
-     - 6.53
-     - 5.29 to 7.98
+     - -0.38
+     - -1.88 to 0.72
+     - 6.69
+     - 5.48 to 8.10
      - extracted, steps and noise_steps
 
 The largest step error, the magnitude of S21(code) - S21(code 0) + 6.02 dB x
-code, is 0.53 dB (fast_cold), and 0.48 dB in 30 mismatch samples at tt. S11
-stays at or below -13.57 dB and S22 at or below -11.93 dB in every code and
-corner, K above 5.66 and delta below 0.981 from 0.1 to 10 GHz. DUMP's share
-of C2's voltage lies 30.5 to 34.1 dB below code 3's own signal. A change of code settles to within 0.5 dB
+code, is 0.53 dB (fast_cold), and 0.50 dB in 30 mismatch samples at tt. S11
+stays at or below -13.68 dB and S22 at or below -12.19 dB in every code and
+corner, K above 5.02 and delta below 0.981 from 0.1 to 10 GHz. DUMP's share
+of C2's voltage lies 30.9 to 34.5 dB below code 3's own signal. A change of code settles to within 0.5 dB
 in 43 ns at most, and writing a code then removing VDD returns S21 to code
 0's within 0.003 dB (function, gain_change and vdd_loss benches).
 
@@ -638,7 +643,7 @@ Noise contributors
 
 At tt, the output noise power of the whole amplifier divides as below
 (sweeps/noise_contributors_tt.txt, from the noise bench at codes 0 and 3,
-whose totals give the bench's noise figures of 1.095 and 6.525 dB). At
+whose totals give the bench's noise figures of 1.113 and 6.685 dB). At
 code 0 the loss of the base coil dominates, so a coil of higher Q than 15
 lowers the noise figure first. At code 3 the common-base units on C2
 dominate, because they carry the partition noise of the split.
@@ -652,61 +657,62 @@ dominate, because they carry the partition noise of the split.
      - Code 3 (%)
      - Note
    * - Lb, series loss
-     - 48.6
-     - 4.0
+     - 49.0
+     - 3.9
      - the base coil at Q 15
    * - Q1
-     - 23.4
-     - 1.9
+     - 23.0
+     - 1.8
      - shot noise of Ic and Ib and thermal noise of rb and re, 14 units
    * - Rfeed
-     - 13.3
-     - 1.1
+     - 13.1
+     - 1.0
      - the 5 kohm base feed from the reference node
    * - Unit 0 and the QL units
      - 6.3
-     - 55.0
+     - 55.4
      - the common-base units to C2, with the partition noise
    * - RL
-     - 2.9
-     - 15.7
+     - 3.1
+     - 15.9
      - the load resistor across LL
    * - Le, series loss
-     - 1.8
+     - 1.9
      - 0.1
      -
    * - Rd and Cdec
-     - 1.1
-     - 6.1
+     - 1.0
+     - 5.8
      - the damped supply decoupling
    * - LL, series loss
      - 1.0
-     - 5.5
+     - 5.4
      -
    * - QD units
      - 0.0
-     - 5.5
+     - 5.6
      - the common-base units to DUMP
    * - Unit bases
      - 0.4
-     - 3.8
+     - 3.9
      - the base switches and their bypasses
    * - DUMP's feed
      - 0.2
-     - 1.0
+     - 0.9
      - RD, CD and Ld
    * - every other device
      - 1.0
      - 0.2
      - Cdc, the EN driver, the CX keeper, Cbe, the cascode and mirror bias,
-       the level shifters, the bond wire and Cout; none is negative
+       the level shifters, the bond wire, Cout and the pad diodes (0.017%
+       at RFIN); none is negative
 
 Enable and logic supply
 -----------------------
 
 EN high turns the amplifier on. Within 0.23 us of the EN edge the supply
 current is within 5% of its final value, at every corner, and it overshoots
-by 4.6% at most (fast_cold). EN low shorts the reference node through an HV
+by 4.5% at most (fast_cold). EN low shorts the reference node through an HV
 NMOS, which turns off the mirror and Q1, opens the cascode divider at its
 top, and leaves a keeper that holds CX at VCC / 2. The part then draws 0.029
 to 0.113 uA.
@@ -729,7 +735,10 @@ Behavioural model
 
 The model (lna_model) is fitted at each corner to block simulations of the
 extracted core, its operating point and its three-port, and composed with
-the coils, the pad and the output match by scikit-rf. The model bench of
+the coils, the pads, the pad protection and the output match by
+scikit-rf. Each rf_esd enters as a series R and C to ground at its pad,
+taken from a block simulation of the cell at the corner (76.9 fF and 1.57 ohm
+at tt). The model bench of
 `signoff run signoff/lna.toml` prints it beside the transistors:
 
 .. list-table::
@@ -742,54 +751,54 @@ the coils, the pad and the output match by scikit-rf. The model bench of
      - slow_hot
      - fast_cold
    * - S21, model (dB)
-     - 18.12
-     - 18.96
-     - 16.33
-     - 19.44
+     - 17.94
+     - 18.77
+     - 16.21
+     - 19.21
    * - S21, extracted (dB)
-     - 17.91
-     - 18.71
-     - 16.22
-     - 19.26
+     - 17.73
+     - 18.53
+     - 16.11
+     - 19.00
    * - Largest S21 error over codes 0 to 3 (dB)
      - 0.21
      - 0.24
-     - 0.15
-     - 0.25
+     - 0.12
+     - 0.24
    * - S11, model (dB)
-     - -26.40
-     - -19.10
-     - -14.23
-     - -15.91
+     - -25.50
+     - -18.57
+     - -15.07
+     - -14.44
    * - Noise figure, model (dB)
-     - 1.08
-     - 0.85
-     - 1.47
-     - 0.77
+     - 1.10
+     - 0.87
+     - 1.49
+     - 0.78
    * - Noise figure at code 3, model and extracted (dB)
-     - 6.59, 6.53
-     - 5.80, 6.02
-     - 7.18, 7.98
-     - 5.40, 5.29
+     - 6.73, 6.69
+     - 6.08, 6.19
+     - 7.31, 8.10
+     - 5.62, 5.48
    * - Ropt of the input stage, model (ohm)
-     - 50.7
-     - 48.4
-     - 44.1
-     - 58.5
+     - 51.2
+     - 48.9
+     - 44.6
+     - 59.1
    * - Noise figure with a 10 dB, 10 dB next stage, model (dB)
-     - 1.52
-     - 1.24
-     - 2.07
-     - 1.11
+     - 1.56
+     - 1.27
+     - 2.10
+     - 1.15
 
-The model's S21 lies within 0.26 dB of the extracted transistors at every
+The model's S21 lies within 0.25 dB of the extracted transistors at every
 corner and code, which the rows model_s21 and model_s21_steps hold to
 0.5 dB. Its noise figure at the low codes reads up to 0.8 dB low at
 slow_hot, where Q1's beta falls to about 300. The plots below come from
 `make sweeps`, which evaluates the model at every corner over coil Q and
 frequency (sweeps/model_CORNER.txt). Every coil of the model takes the Q of
-the sweep. At 1.6 GHz and tt the model's noise figure falls from 1.35 dB
-with coils of Q 10 to 0.79 dB with coils of Q 30.
+the sweep. At 1.6 GHz and tt the model's noise figure falls from 1.38 dB
+with coils of Q 10 to 0.80 dB with coils of Q 30.
 
 .. image:: model_nf_frequency.png
    :alt: model noise figure against frequency at coil Q 15
@@ -801,7 +810,7 @@ Layout
 ------
 
 .. image:: layout.png
-   :alt: lna_core on the left and output_match on the right
+   :alt: lna_core on the left, output_match on the right and rf_esd at the bottom right
 
 lna_core (left) is 101,415 um2 and passes the kit's DRC with zero errors
 and LVS against its schematic. Q1's 14 units and the mirror's four reference units
@@ -823,6 +832,16 @@ alone: the largest impedance that VCC sees through the 1 nH bond wire and
 the damped decoupling, 0.1 to 10 GHz, is 7.2 to 8.4 ohm over the corners
 (limit 10 ohm, supply_impedance bench), peaking near 1.0 to 1.1 GHz.
 
+rf_esd (bottom right) is 22.5 um by 40.1 um (902 um2), from the kit's
+diodevdd_2kv and diodevss_2kv cells. The pad diode is mirrored and placed
+0.6 um from the other cell, so that the two PAD bars lie one on the other
+and no PAD strap is drawn. VCC and GND are joined on Metal3 through via
+arrays along the cells' supply bars and rings. It is DRC and LVS clean.
+Magic extracts no ESD diode, so `make` writes the cell's netlist from its
+drawing (layout/rf_esd_netlist.py): the diodes and their nets from the
+kit's KLayout LVS deck, and Magic's 53.6 fF of wiring capacitance, of which
+24.7 fF is at the pad.
+
 Making the views
 ----------------
 
@@ -836,7 +855,8 @@ Every view is built from the sources of this tree:
      - Writes
    * - `make`
      - the netlists in build/netlist, build/layout/lna_core.gds,
-       build/layout/output_match.gds and the logic's simulation in
+       build/layout/output_match.gds, build/layout/rf_esd.gds with
+       build/layout/rf_esd_extracted.spice, and the logic's simulation in
        build/logic
    * - `make test`
      - the tests, then `signoff run` on each configuration in signoff/

@@ -461,21 +461,6 @@ diodes at the two RF pads (rf_esd).
        bench prints its input-stage half's operating point.
      - noise at every corner (half_vce_q1_v and half_vce_cb_v, 0.96 and
        1.02 V at tt); model at every corner on the extracted output match
-   * - S3
-     - medium
-     - RFOUT becomes a pad, but no bench carried its capacitance, which
-       moves S22, and the output match's re-centring would have missed it.
-     - Every bench that loads RFOUT, and the model, has 150 fF of pad
-       there. With the extracted output match in place of its 30 fF wire
-       estimates, LL is re-centred from 7.3 to 7.1 nH and Cout from 27 to
-       28 um (1.2 pF). S22 then lies at or below -11.93 dB at every corner
-       and code, code 1 at fast_cold being the worst, 0.07 dB short of the
-       -12 dB aim and inside the -10 dB row, and S21 peaks at 1.51 GHz at
-       tt. A grid of
-       LL and Cout showed that the fast corner's S22 and the band's centre
-       pull apart, because the fast corner's lighter tank resonates higher.
-     - steps at every corner (s22_steps_max_db, the project's row s22);
-       sparam at tt (band_centre)
    * - S2
      - medium
      - A target of -16 dB for the worst S11 cannot be met by re-centring,
@@ -494,6 +479,21 @@ diodes at the two RF pads (rf_esd).
        -12.19 dB (fast_cold, code 1) with S21's peak at 1.515 GHz at tt.
      - esd_cost at every corner and code (esd_s11_cost, esd_nf_cost);
        esd_iip3 at tt (esd_iip3_cost); steps (s11_steps, s22)
+   * - S3
+     - medium
+     - RFOUT becomes a pad, but no bench carried its capacitance, which
+       moves S22, and the output match's re-centring would have missed it.
+     - Every bench that loads RFOUT, and the model, has 150 fF of pad
+       there. With the extracted output match in place of its 30 fF wire
+       estimates, LL is re-centred from 7.3 to 7.1 nH and Cout from 27 to
+       28 um (1.2 pF). S22 then lies at or below -11.93 dB at every corner
+       and code, code 1 at fast_cold being the worst, 0.07 dB short of the
+       -12 dB aim and inside the -10 dB row, and S21 peaks at 1.51 GHz at
+       tt. A grid of
+       LL and Cout showed that the fast corner's S22 and the band's centre
+       pull apart, because the fast corner's lighter tank resonates higher.
+     - steps at every corner (s22_steps_max_db, the project's row s22);
+       sparam at tt (band_centre)
    * - S4
      - medium
      - Magic extracts no diodevdd or diodevss, so signoff needs a netlist

@@ -120,7 +120,7 @@ The output match was re-centred three times. On the band (finding J of "Review o
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted blocks, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step, supply-dip and supply-impedance rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
 
-`signoff run signoff/lna_core.toml` and `signoff run signoff/output_match.toml` end in SIGNOFF PASS, and so do their `--release` runs on this tree. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows included, but it ends in SIGNOFF OPEN, because one fault entry is a listed miss in `signoff/pending`, which CI prints with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is no longer caught by S11 (-10.19 dB at fast_cold) since the load was re-centred, and it is caught by the project's row ropt (Ropt 72.4 ohm at tt) and by the model's S11 (-9.35 dB at fast_cold). For the same reason `signoff run --release signoff/lna.toml` was not run: the release bars allow nothing open. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS of lna_core, and Cout's top plate left off RFOUT by LVS of output_match.
+`signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` and `signoff run signoff/rf_esd.toml` end in SIGNOFF PASS, and so do their `--release` runs on this tree. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows and the pad diodes' cost rows included, but it ends in SIGNOFF OPEN on one item alone, the fault entry cbe_missing_s11, which is a listed miss in `signoff/pending`, printed by CI with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is still not caught by S11 after the re-centring for the pad diodes: it gives -10.11 dB at fast_cold, inside the -10 dB row. It is caught by the project's row ropt (Ropt 72.9 ohm at tt) and by the model's S11 (-8.87 dB at fast_cold), and the row s11_steps would see it too (-7.91 dB at fast_cold in code 3), but no fault entry is aimed at that row. RELEASE_RESULT The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21, which collapses to -48 to -55 dB. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS of lna_core, Cout's top plate left off RFOUT by LVS of output_match, and rf_esd's pad diode drawn with its pad and supply terminals swapped by LVS of rf_esd.
 
 ## Gain step
 
@@ -151,7 +151,7 @@ A write of code 3 is the byte 0x13, and a write of code 0 is 0x10. [doc/control_
 
 ## Behavioural model
 
-The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 (the whole steering array) are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and the pad is its capacitance. scikit-rf cascades the pad with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
+The package `lna_model/` is the amplifier's behavioural model, on numpy, scipy and scikit-rf. Q1 and Q2 (the whole steering array) are hybrid-pi devices (gm, r_pi, C_pi, C_mu, rb and re) with the shot noise of Ic and Ib and the thermal noise of rb and re. gm and r_pi come from the core's operating point, and the capacitances and resistances are fitted to the core's simulated three-port (IN, C2 and E1, 0.4 to 4.2 GHz) at the same corner. The core's kit passives on B1 and B2 and every element of the output match are read from the cells' netlist and valued by a one-device simulation at the corner. Each coil is its inductance with a series loss for a given Q at 1.6 GHz, and each pad is its capacitance. Each rf_esd is a series R and C to ground at its pad, taken from a block simulation of the cell at the corner's bias (76.9 fF and 1.57 ohm at tt). scikit-rf cascades the pad and its rf_esd with Lb, the core with Le, and the output match into the two-port, and gives its S-parameters, K, delta and noise parameters. The cascaded noise figure follows Friis, with a next stage of 10 dB noise figure and 10 dB gain unless the bench is given others.
 
 The model takes the gain code. Code n sends a share s = 2^-n of the common-base stage's signal current to C2 and the rest to DUMP, which the model holds at AC ground. Because each unit's shot noise is its own while Q1 holds their sum, the split adds a partition noise current of 2qI s(1 - s) between C2 and DUMP, with I the collector current of Q1, and Le does not degenerate it ("Review of the gain-step plan", finding P5). The units' own base resistances add s(1 - s) times the collector noise that Q2's rb and re give with its emitter held. C2's voltage reaches the bases of the units on C2 but not those on DUMP, so it steers a current s(1 - s) gm2 k v(C2) from C2 to DUMP. The base coupling k is fitted to the core's three-port at code 1 with every other element held. Each of these terms is zero at s = 1, so code 0 gives exactly the model of a single common-base device. DUMP's residual coupling to C2 is left out. The steps bench puts it 30.5 to 34.1 dB below code 3's signal, and the model's S21 at code 3 lies within 0.26 dB of the transistors' without it.
 
@@ -161,20 +161,20 @@ These figures come from the model bench of `signoff run signoff/lna.toml` on thi
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| largest S21 error over codes 0 to 3 (dB), row model_s21_steps, at most 0.5 | 0.21 | 0.24 | 0.15 | 0.25 |
-| S21 at code 1, model and transistors (dB) | 11.65, 11.56 | 12.42, 12.33 | 10.01, 10.00 | 12.78, 12.70 |
-| S21 at code 2, model and transistors (dB) | 5.81, 5.69 | 6.62, 6.52 | 4.18, 4.13 | 6.97, 6.85 |
-| S21 at code 3, model and transistors (dB) | -0.03, -0.23 | 0.84, 0.65 | -1.65, -1.80 | 1.20, 0.94 |
-| noise figure at code 0, model and transistors (dB) | 1.08, 1.10 | 0.85, 0.87 | 1.47, 1.50 | 0.77, 0.78 |
-| noise figure at code 1, model and transistors (dB) | 2.20, 2.15 | 1.84, 1.91 | 2.53, 2.86 | 1.66, 1.60 |
-| noise figure at code 2, model and transistors (dB) | 3.98, 3.89 | 3.44, 3.57 | 4.36, 4.98 | 3.15, 3.02 |
-| noise figure at code 3, model and transistors (dB) | 6.59, 6.53 | 5.80, 6.02 | 7.18, 7.98 | 5.40, 5.29 |
-| base coupling k | 0.0197 | 0.0194 | 0.0211 | 0.0198 |
-| fit error at code 0 and at code 1 (% rms) | 0.60, 0.67 | 0.57, 0.65 | 0.71, 0.72 | 0.56, 0.71 |
+| largest S21 error over codes 0 to 3 (dB), row model_s21_steps, at most 0.5 | 0.21 | 0.24 | 0.12 | 0.24 |
+| S21 at code 1, model and transistors (dB) | 11.47, 11.38 | 12.22, 12.14 | 9.89, 9.90 | 12.52, 12.45 |
+| S21 at code 2, model and transistors (dB) | 5.63, 5.53 | 6.43, 6.34 | 4.07, 4.03 | 6.73, 6.61 |
+| S21 at code 3, model and transistors (dB) | -0.20, -0.38 | 0.65, 0.48 | -1.77, -1.88 | 0.96, 0.72 |
+| noise figure at code 0, model and transistors (dB) | 1.10, 1.11 | 0.87, 0.89 | 1.49, 1.52 | 0.78, 0.79 |
+| noise figure at code 1, model and transistors (dB) | 2.26, 2.21 | 1.95, 1.97 | 2.59, 2.93 | 1.74, 1.66 |
+| noise figure at code 2, model and transistors (dB) | 4.09, 4.01 | 3.64, 3.69 | 4.46, 5.08 | 3.30, 3.15 |
+| noise figure at code 3, model and transistors (dB) | 6.73, 6.69 | 6.08, 6.19 | 7.31, 8.10 | 5.62, 5.48 |
+| base coupling k | 0.0198 | 0.0193 | 0.0211 | 0.0198 |
+| fit error at code 0 and at code 1 (% rms) | 0.59, 0.67 | 0.57, 0.65 | 0.71, 0.72 | 0.56, 0.71 |
 
-The largest S21 error is code 0's at tt and slow_cold, and code 3's at slow_hot and fast_cold. Without the base coupling the model's S21 at code 1 was 0.56 dB above the transistors' at tt, and without the base resistances' noise its noise figure at code 3 was 0.77 dB below. The model's noise figure still reads 0.3 to 0.8 dB low at codes 1 to 3 at slow_hot, where Q1's beta falls to about 300. With Cbe left out (the fault cbe_missing, run in a scratch copy of the tree), the model's S11 at fast_cold is -9.35 dB (the fault run cbe_missing_model_s11), so the row model_s11 still catches it.
+The largest S21 error is code 0's at tt and slow_cold, and code 3's at slow_hot and fast_cold. Without the pad protection the same fitted model gives S11 of -23.62, -17.86, -14.20 and -14.90 dB at the four corners. Without the base coupling the model's S21 at code 1 was 0.56 dB above the transistors' at tt, and without the base resistances' noise its noise figure at code 3 was 0.77 dB below. The model's noise figure still reads 0.3 to 0.8 dB low at codes 1 to 3 at slow_hot, where Q1's beta falls to about 300. With Cbe left out (the fault cbe_missing, run in a scratch copy of the tree), the model's S11 at fast_cold is -8.87 dB, so the row model_s11 still catches it.
 
-The model also estimates IIP3 from the cubic term of Q1's exponential, -10.5 dBm at tt against -8.3 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`, which were written on this tree.
+The model also estimates IIP3 from the cubic term of Q1's exponential, -10.0 dBm at tt against -7.8 dBm from the two-tone transient, because it leaves out the second-order products that mix back through the bias feed. `make sweeps` runs the model against coil Q (10 to 30) and frequency (1.1 to 2.1 GHz) at every corner and writes `sweeps/model_CORNER.txt`, which were written on this tree.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the part's characteristics over the corners and its gain states, its large-signal behaviour at codes 0 and 3 and its noise contributors, with the source and run of each figure.
 
@@ -194,6 +194,10 @@ layout/rf_esd.tcl draws the pad protection (bottom right of the picture) from th
 
 layout/rules.py measures two of the kit's rules again on the built GDS, with KLayout's Python module. The farthest N+ point outside a well lies 2.10 um from a substrate tie (LU.b allows 20 um), and no space beside a wide line is below the wide-metal rules. There is no TopMetal2 in the core.
 
+## Pad protection
+
+Each RF pad carries one rf_esd cell, the kit's diodevdd_2kv from the pad to VCC and its diodevss_2kv from GND to the pad. At RFIN it sits on the pad side of Lb and at RFOUT after Cout, so both pads stay at the 0 V of the 50 ohm ports and both junctions are reverse-biased. The rating is the kit cells' 2 kV HBM, which no bench here simulates, and the rail clamp that carries a strike from VCC to GND must come from the chip's pad ring. One cell adds 73.9 to 79.5 fF at its pad over the corners (row pad_capacitance of `signoff run signoff/rf_esd.toml`, limit 80 fF), of which the junctions are 49.2 to 54.8 fF and the wiring inside the kit cells' combs the rest. Lb (10.2 nH), Le (0.75 nH) and LL (7.3 nH) are centred with the cells in place. Against the same parts without rf_esd in the same deck, the diodes cost at most 0.46 dB of S11 (fast_cold, code 3), -0.003 dB of noise figure and -0.06 dB of IIP3 at tt, and the supply current with EN low stays at 0.113 uA at fast_cold. ONSET_SENTENCE
+
 ## Bias, enable and standby
 
 The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF of 9.6 pF and CF2 of 1.6 pF) are the reference loop's dominant pole. They also hold Q1 off on a fast supply ramp until the bases of the common-base units are up. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 19% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at the common-base units' current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in six pieces, with their bottom plates on VCC rather than GND. B2's DC level follows VCC with a slope of about 0.8, so a bypass to VCC carries B2 with a fast step of VCC and the divider makes up only the rest. With the bypass on GND, a dip of VCC from 2.1 to 1.2 V and back left B2 behind while C2 rose with VCC, and the common-base units reached 1.46 V on the recovery at slow_cold ("Review of the gain-step mode", finding Q). With the bypass on VCC the largest VCE over that dip is 1.20 V, at slow_cold (brownout bench, the project's row vce_brownout). BOFF, a tap on the lower leg of the divider 0.3 V below B2, is the off level of the steering array's bases.
@@ -208,8 +212,8 @@ Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cp
 
 | pin | direction | description |
 |---|---|---|
-| RFIN | input | 50 ohm source through the bond pad, DC-blocked inside the core |
-| RFOUT | output | into 50 ohm through the bond pad, DC-blocked by Cout |
+| RFIN | input | 50 ohm source through the bond pad, DC-blocked inside the core; ESD diodes to VCC and GND |
+| RFOUT | output | into 50 ohm through the bond pad, DC-blocked by Cout; ESD diodes to VCC and GND |
 | EN | input | 0 to VCC, active high; low turns every current off |
 | IREF | input | 100 uA reference current sunk into the pin |
 | VCC | supply | 1.9 to 2.1 V |
@@ -229,7 +233,7 @@ The project needs the EDA tools of this machine image on PATH (ngspice 45, Icaru
 On a fresh machine, each of these commands sets up what it needs (the netlists, the layout and a Python environment in `build/`) and runs:
 
 ```
-make            # the netlists, build/layout/lna_core.gds and output_match.gds, build/logic/lna_ctrl.vvp and the Python environment
+make            # the netlists, build/layout/lna_core.gds, output_match.gds, rf_esd.gds and rf_esd's netlist from its drawing, build/logic/lna_ctrl.vvp and the Python environment
 make bench-tt   # the amplifier's benches at typical, one run each
 make test       # the measurement and layout-rule tests, then signoff run on every configuration
 make crossings  # the crossing runs outside CI, which rewrite doc/crossings.rst
