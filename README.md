@@ -44,7 +44,7 @@ Only the share of Q1's collector current that reaches C2 changes with the code. 
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/lna.toml` on this tree (22 min 23 s on 8 cores with `-j 4`, beside other runs), unless its row names `signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` or `signoff run signoff/rf_esd.toml`. The sparam bench's figures come from its reruns at each corner after its nodes were tied to ground through 1e11 ohm (see doc/failures.rst), which moved them by under 0.01 dB. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". rf_esd is simulated from build/layout/rf_esd_extracted.spice, the netlist that layout/rf_esd_netlist.py takes from its drawing, which cells.spice shows as "extracted by the project". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
+Every figure in this section comes from `signoff run signoff/lna.toml` in CI's run (`bash .ci/run`) on a clean clone of this tree, unless its row names `signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` or `signoff run signoff/rf_esd.toml`, which ran in the same CI run. An earlier run of the same configuration, before the sparam bench's nodes were tied to ground through 1e11 ohm (see doc/failures.rst), gave the same figures within 0.01 dB. lna_core and output_match are both extracted by Magic from build/layout/lna_core.gds and build/layout/output_match.gds (capacitance only, as the kit's extraction gives it), and the run folders' cells.spice shows each block "extracted by Magic". rf_esd is simulated from build/layout/rf_esd_extracted.spice, the netlist that layout/rf_esd_netlist.py takes from its drawing, which cells.spice shows as "extracted by the project". signoff's tables call the rows' netlist "configured". The benches are in `benches/`, and the corners are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V, -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD at 1.2, 1.08, 1.08 and 1.32 V. VCE is read at 2.1 V at each corner. Every row but the step rows and the supply dip is taken at code 0.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ Every figure in this section comes from `signoff run signoff/lna.toml` on this t
 | IIP3 cost of the pad diodes (dB) | at most 0.3 at tt | -0.06 | | | | extracted, esd_iip3 |
 | capacitance that one rf_esd adds at its pad (fF) | at most 80 | 76.9 | 74.3 | 79.5 | 73.9 | extracted rf_esd, esd_capacitance of rf_esd.toml |
 
-The rows of the reference loop, the EN edges, the supply ramp, the supply dip, the disabled state, the gain step, S22, the VDD loss, the supply impedance, the model's S11, the pad diodes' costs and capacitance and the two layout rules are the project's own. Each cost row compares the amplifier with the same parts without rf_esd, placed beside it in the same deck, and a negative cost means that the circuit with the diodes does better, since it is centred with them. The mismatch rows ran 30 fixed-seed samples at tt on the extracted blocks. S21 stayed between 17.50 and 18.00 dB, the noise figure between 1.102 and 1.126 dB, the supply power between 6.54 and 7.21 mW (limit 10 mW), and the largest step error between 0.16 and 0.50 dB (limit 1 dB). The S21 samples ran before the sparam bench's ties of 1e11 ohm.
+The rows of the reference loop, the EN edges, the supply ramp, the supply dip, the disabled state, the gain step, S22, the VDD loss, the supply impedance, the model's S11, the pad diodes' costs and capacitance and the two layout rules are the project's own. Each cost row compares the amplifier with the same parts without rf_esd, placed beside it in the same deck, and a negative cost means that the circuit with the diodes does better, since it is centred with them. The mismatch rows ran 30 fixed-seed samples at tt on the extracted blocks. S21 stayed between 17.50 and 18.01 dB, the noise figure between 1.102 and 1.126 dB, the supply power between 6.54 and 7.21 mW (limit 10 mW), and the largest step error between 0.16 and 0.50 dB (limit 1 dB).
 
 The benches print more figures than the rows judge. These come from the same run of signoff/lna.toml, on the extracted blocks.
 
@@ -118,7 +118,7 @@ Ropt is held within 10% of 50 ohm at typical, where it is 49.5 ohm. delta peaks 
 
 The output match was re-centred three times. On the band (finding J of "Review of the drawn core"), LL went to 7.3 nH, RL to 374 ohm and Cout to 1.10 pF. Then RFOUT became a bond pad of 150 fF and the output match was drawn (finding S3 of "Review of the pad plan"): with the pad and the extracted output match in place of its wire estimates, LL went to 7.1 nH and Cout to 28 um square (about 1.2 pF), while RL stays 374 ohm. With rf_esd at both pads, LL is 7.3 nH again, Le 0.75 nH and Lb 10.2 nH (finding S2). S21 peaks at 1.515 GHz at tt, held between 1.5 and 1.7 GHz by the project's row band_centre. S22 over the four codes is at most -12.19 dB, at code 1 at fast_cold (code 0 gives -13.87 dB there), which meets the row s22 (-10 dB) and its aim of -12 dB. A grid of LL showed that the fast corner's S22 and the band's centre still pull apart, because the fast corner's lighter tank resonates higher: 7.1, 7.3, 7.4 and 7.5 nH give -11.26, -12.18, -12.66 and -13.14 dB at fast_cold with the peak at 1.536, 1.520, 1.512 and 1.505 GHz at tt (with Lb at 9.95 nH and Le at 0.7 nH), so 7.3 nH keeps 15 MHz of the band's margin and 0.19 dB of the aim's.
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted blocks, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step, supply-dip and supply-impedance rows included, is met there, and doc/crossings.rst, which that target writes, holds the figures.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted blocks, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step, supply-dip and supply-impedance rows included, is met there on this tree with rf_esd at both pads, and doc/crossings.rst, which that target writes, holds the figures. The target ran on a clean clone of this tree in 9 min 32 s of wall time and 23 min of CPU, three runs at a time.
 
 `signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` and `signoff run signoff/rf_esd.toml` end in SIGNOFF PASS, and so do their `--release` runs on this tree. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows and the pad diodes' cost rows included, but it ends in SIGNOFF OPEN on one item alone, the fault entry cbe_missing_s11, which is a listed miss in `signoff/pending`, printed by CI with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is still not caught by S11 after the re-centring for the pad diodes: it gives -10.11 dB at fast_cold, inside the -10 dB row. It is caught by the project's row ropt (Ropt 72.9 ohm at tt) and by the model's S11 (-8.87 dB at fast_cold), and the row s11_steps would see it too (-7.91 dB at fast_cold in code 3), but no fault entry is aimed at that row. RELEASE_RESULT The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21, which collapses to -48 to -55 dB. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS of lna_core, Cout's top plate left off RFOUT by LVS of output_match, and rf_esd's pad diode drawn with its pad and supply terminals swapped by LVS of rf_esd.
 
@@ -247,7 +247,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 14 min 23 s of wall time and 92 min of CPU (user plus system), 2 min above the aim of 90 min of CPU. The function bench took 4.4 to 7.3 min of CPU at each of its four corners in its trial runs, since it holds each code only as long as its reading needs and integrates the tone trapezoidally at steps of about 7 ps, and the 30 mismatch samples of the noise bench take about 15 min. With the supply-dip bench and the drawn output match, and the function bench on Gear's rule at about 3.5 ps, CI took 19 min 25 s and 110 min of CPU; before the function bench's trim of its held codes it took 23 min 7 s and 142 min. doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 22 min 24 s of wall time and 85 min of CPU (83.4 min user and 1.9 min system), while the sweeps of `make sweeps` ran three simulations at a time beside it, so its wall time is longer than it would be alone. Of the configuration signoff/lna.toml, the function bench takes about 21 min of CPU over its four corners, the noise bench about 13 min with its 30 mismatch samples, the iip3 and dc benches about 6 min each and the pad diodes' cost benches under 3 min (times read from the run folders of an earlier sign-off run). doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
 
 ## Layout of the tree
 
