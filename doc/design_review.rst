@@ -554,7 +554,8 @@ held out were met. U1 to U4 were repaired with the pad protection.
        pending row stays. The same patch is caught by ropt (72.9 ohm at tt)
        and by the model's S11 (-8.87 dB at fast_cold).
      - sparam at every corner on the patched copy; the fault run
-       cbe_missing_s11 of signoff run signoff/lna.toml
+       cbe_missing_s11 of signoff run signoff/lna.toml, which ends in
+       SIGNOFF OPEN on that item alone (SIGNOFF FAIL with --release)
    * - U2
      - low
      - The comment on LL in netlist/lna.spice said that S22 stays under

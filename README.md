@@ -120,7 +120,7 @@ The output match was re-centred three times. On the band (finding J of "Review o
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors) are run outside CI by `make crossings` on the extracted blocks, with VDD at 1.08 V, where the level shifters are weakest. Every row of the crossings, the gain-step, supply-dip and supply-impedance rows included, is met there on this tree with rf_esd at both pads, and doc/crossings.rst, which that target writes, holds the figures. The target ran on a clean clone of this tree in 9 min 32 s of wall time and 23 min of CPU, three runs at a time.
 
-`signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` and `signoff run signoff/rf_esd.toml` end in SIGNOFF PASS, and so do their `--release` runs on this tree. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows and the pad diodes' cost rows included, but it ends in SIGNOFF OPEN on one item alone, the fault entry cbe_missing_s11, which is a listed miss in `signoff/pending`, printed by CI with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is still not caught by S11 after the re-centring for the pad diodes: it gives -10.11 dB at fast_cold, inside the -10 dB row. It is caught by the project's row ropt (Ropt 72.9 ohm at tt) and by the model's S11 (-8.87 dB at fast_cold), and the row s11_steps would see it too (-7.91 dB at fast_cold in code 3), but no fault entry is aimed at that row. RELEASE_RESULT The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21, which collapses to -48 to -55 dB. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS of lna_core, Cout's top plate left off RFOUT by LVS of output_match, and rf_esd's pad diode drawn with its pad and supply terminals swapped by LVS of rf_esd.
+`signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml` and `signoff run signoff/rf_esd.toml` end in SIGNOFF PASS, and so do their `--release` runs on this tree. Every row of `signoff run signoff/lna.toml` is met, the logic's flow rows and the pad diodes' cost rows included, but it ends in SIGNOFF OPEN on one item alone, the fault entry cbe_missing_s11, which is a listed miss in `signoff/pending`, printed by CI with the parts not built yet. Cbe left out of the cascode, in schematic and layout alike, is still not caught by S11 after the re-centring for the pad diodes: it gives -10.11 dB at fast_cold, inside the -10 dB row. It is caught by the project's row ropt (Ropt 72.9 ohm at tt) and by the model's S11 (-8.87 dB at fast_cold), and the row s11_steps would see it too (-7.91 dB at fast_cold in code 3), but no fault entry is aimed at that row. `signoff run --release signoff/lna.toml` was run on this tree: it met 42 of 42 rows and caught 5 of 6 faults, and ended in SIGNOFF FAIL on the faults check alone, because the release bars allow no open item and the listed miss cbe_missing_s11 is one. The divider header driven from EN instead of ENB, in schematic and layout alike, is caught by S21, which collapses to -48 to -55 dB. Unit 4's level shifter with its outputs swapped, in schematic and layout alike, is caught by the step error. The decoder giving code 2 the units of code 1 is caught by the logic testbench. A reference unit drawn with its emitter open is caught by LVS of lna_core, Cout's top plate left off RFOUT by LVS of output_match, and rf_esd's pad diode drawn with its pad and supply terminals swapped by LVS of rf_esd.
 
 ## Gain step
 
