@@ -18,9 +18,10 @@ Every figure here comes from ngspice on lna_core and the output match
 extracted by Magic from their layouts (capacitance only) and on rf_esd's
 netlist taken from its drawing, unless it is marked as the model's. The figures of the electrical characteristics, the
 gain states, the stability and the model come from `signoff run
-signoff/lna.toml` on this tree. The EN-threshold, noise-contributor and
-model-sweep and large-signal figures come from the generators of `make
-sweeps` on the same tree, and their tables are in sweeps/. The corners
+signoff/lna.toml` on this tree. The EN-threshold, noise-contributor,
+model-sweep, large-signal and jammer figures come from the generators of
+`make sweeps` on the same tree, and their tables are in sweeps/. Part of
+the large-signal and jammer grid did not run, as the section on them says. The corners
 are those of the specification: tt (2.0 V, 27 C), slow_cold (ss, 1.9 V,
 -40 C), slow_hot (ss, 1.9 V, 85 C) and fast_cold (ff, 2.1 V, -40 C), with VDD
 at 1.2, 1.08, 1.08 and 1.32 V. Typical is tt, and min and max are the
@@ -145,23 +146,24 @@ Operating conditions and ratings
        the chip's pad ring
    * - RF input power per tone, two tones, codes 0 to 2
      -
-     - -26.8
+     - -26.7
      - dBm
      - the largest input at which no HBT's peak VCE passes 1.6 V, at 2.1 V
        (fast_cold); above it the part is not rated
    * - RF input power, one tone, codes 0 to 2
      -
-     - -20.7
+     - -20.5
      - dBm
-     - the same for one tone at 1.6 GHz
+     - the same for one tone at 1.6 GHz (tt and fast_cold; the one-tone
+       sweep at slow_hot did not run)
    * - RF input power per tone, two tones, code 3
      -
-     - -9.9
+     - -10.0
      - dBm
      - the same at code 3
    * - RF input power, one tone, code 3
      -
-     - -3.8
+     - -3.9
      - dBm
      - the same at code 3
 
@@ -500,105 +502,193 @@ Large-signal behaviour
 ----------------------
 
 The generator sweeps/large_signal.py of `make sweeps` drives the amplifier
-with two tones at 1.60 and 1.64 GHz and with one tone at 1.6 GHz, from -40
-dBm per tone in 4 dB steps, to 0 dBm at code 0 and to +10 dBm at code 3. It
-runs at tt and at fast_cold, whose 2.1 V supply and highest gain give the
-largest swing at C2. Each run lasts 500 ns and is read over its last 50 ns,
-by which time the supply current has settled to within 0.27% and the output
-to within 0.02 dB in every run but code 3's at +10 dBm at fast_cold, whose
-supply current still moved by 0.53% (its table marks it unsettled against a
-bound of 0.5%); that input lies 20 dB above code 3's rating. The tables are sweeps/large_signal_CORNER_codeN.txt, and
-every figure below is interpolated linearly between their rows. The
-two-tone run of code 3 at +10 dBm per tone at tt stopped in ngspice (time
-step too small in Q1 at 49.6 ns, and at 50 ns with itl4=100 and rshunt=1e12
-in a trial run on an earlier tree), so that table holds one failed row.
+with two tones at 1.60 and 1.64 GHz and with one tone at 1.6 GHz, at codes 0
+and 3, at tt, slow_hot and fast_cold. Each ngspice run steps the input power
+up in place (sweeps/steps.sp), at -40 and -32 dBm and then in 4 dB steps to
++10 dBm, each step starting with a 3 ns ramp from the power before and read
+over its last two 25 ns windows, with Gear integration at reltol=1e-4 and a
+time step of at most 10 ps. The tables are
+sweeps/large_signal_CORNER_codeN.txt (EN high) and
+sweeps/large_signal_off_CORNER_codeN.txt (EN low), and every figure below is
+interpolated between their rows. Of the 39 runs that the generator plans
+with the jammer sweeps below, 23 ran on this tree. The one-tone sweeps at
+slow_hot, the two-tone sweep at slow_hot code 3, the EN-low sweeps at code 3
+and the EN-low two-tone sweep at fast_cold did not run, and their rows read
+"not run". The steps of +4 dBm and above last 160 ns, which is short of the
+bias feed's settling there, so most of those steps drift by more than the
+0.5% bound (1.4% at tt, 7.5% at fast_cold code 0), and their tables mark
+them unsettled. The two-tone step of +10 dBm per tone stops in ngspice in a
+Q1 unit at every corner and code that reached it (+8 dBm at tt code 0),
+after three attempts at code 3 and tt, so those tables hold failed rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 12 8
+   :widths: 40 11 11 11 11 11 6
 
    * - Figure
      - code 0, tt
      - code 0, fast_cold
+     - code 0, slow_hot
      - code 3, tt
      - code 3, fast_cold
      - Unit
    * - Input 1 dB compression point, one tone
      - -11.8
      - -11.5
-     - 1.0
-     - 4.9
+     - not run
+     - 0.9
+     - 5.0
      - dBm
    * - Output 1 dB compression point, one tone
-     - 5.1
-     - 6.8
-     - -0.3
-     - 4.8
+     - 4.9
+     - 6.5
+     - not run
+     - -0.5
+     - 4.7
      - dBm
-   * - IIP3 extrapolated from -40 dBm per tone
-     - -8.7
-     - -9.2
-     - -8.7
-     - -8.5
-     - dBm
-   * - Supply current, two tones of -40 dBm
-     - 3.36
-     - 3.41
-     - 3.37
-     - 3.42
-     - mA
-   * - Supply current, two tones of -20 dBm
-     - 4.80
-     - 5.99
-     - 4.96
-     - 6.32
-     - mA
-   * - Supply current, two tones of 0 dBm
-     - 13.7
-     - 26.4
-     - 26.4
-     - 65.6
-     - mA
    * - Largest input with no HBT peak VCE above 1.6 V, two tones
-     - -23.3
-     - -26.8
-     - -8.7
-     - -9.9
+     - -23.2
+     - -26.7
+     - -19.8
+     - -8.9
+     - -10.0
      - dBm
    * - The same, one tone
      - -16.8
-     - -20.7
-     - -2.4
-     - -3.8
+     - -20.5
+     - not run
+     - -2.5
+     - -3.9
      - dBm
-   * - Largest peak VCB of unit 0 and the QL units
-     - 2.18
-     - 2.70
-     - 1.50
-     - 2.48
-     - V
-   * - Largest peak VCB of the QD units
-     - 0.80
-     - 0.82
-     - 0.54
-     - 0.79
-     - V
    * - Input at which QD's least VCB first falls below 0 V, two tones
      - none
      - none
-     - 3.1
-     - -9.3
+     - none
+     - 2.8
+     - -8.9
      - dBm
    * - The same, one tone
      - none
      - none
+     - not run
      - none
-     - -2.2
+     - -1.9
      - dBm
+   * - RFIN's diode to GND at 1 uA and 1 mA, two tones
+     - 1.1, above
+     - 4.1, 7.2
+     - -0.3, 3.8
+     - -1.8, 3.4
+     - 1.3, 3.6
+     - dBm
+   * - RFOUT's diode to GND at 1 uA and 1 mA, two tones
+     - -17.4, -12.8
+     - -16.5, -12.7
+     - -17.9, -12.5
+     - above
+     - 6.8, none
+     - dBm
+   * - RFIN's diode to GND at 1 uA, one tone
+     - 8.2
+     - 9.1
+     - not run
+     - 5.3
+     - 8.3
+     - dBm
+   * - RFOUT's diode to GND at 1 uA and 1 mA, one tone
+     - -10.6, -5.6
+     - -10.0, -6.0
+     - not run
+     - none
+     - none
+     - dBm
+   * - Highest two-tone step that converged, and its supply current
+     - 4, 12.3
+     - 8, 33.7
+     - 8, 9.7
+     - 8, 27.2
+     - 10, 108.8
+     - dBm, mA
+   * - Q1's least base-emitter voltage over the steps that converged
+     - -4.5
+     - -6.3
+     - -7.0
+     - -6.1
+     - -2.1
+     - V
 
-"none" means that QD's collector-base junction stays reverse-biased over
-the whole sweep. The peak VCB figures of code 3 at tt leave out the failed
-run at +10 dBm.
+"none" means that the figure's threshold is not crossed within the steps
+that converged, and "above" that it lies above a step that stopped. Neither
+diode to VCC conducts at any corner or code: with the pads at 0 V DC they
+would need the pad to swing above VCC. RFOUT's diode to GND is the first to
+conduct at code 0, from about -17 dBm per tone, because the output swings
+about 18 dB above the input, and it conducts from about -10 dBm at code 0
+with one tone, beyond the 1.6 V rating. RFIN's diode to GND starts near
+0 dBm per tone with two tones and from +5 to +9 dBm with one tone at
+1.6 GHz, well above the part's ratings.
+
+The 1.6 V ratings moved by at most 0.2 dB from the sweep before the pad
+diodes (tt, code 3, two tones: -8.7 to -8.9 dBm). Q1's emitter-base
+junction is driven in reverse by 4.5 to 7 V above about 0 dBm, with EN high
+and with EN low alike. The kit's model has no emitter-base breakdown, so
+no run here shows what the junction survives, and inputs above the ratings
+are not rated.
+
+With EN low (code 0, from -20 dBm), the input does not swing the pad twice
+as far, because Q1's base-emitter junction clamps it through Cdc. RFIN's
+diode to GND passes 1 uA and 1 mA at 2.8 and 5.8 dBm per tone with two
+tones at tt (0.9 and 4.6 dBm at slow_hot), at 9.0 dBm with one tone at
+1.6 GHz at tt (7.6 dBm at slow_hot, none at fast_cold), and at 0.8 and
+3.7 dBm with one tone at 0.85 GHz at tt (-0.8 and 3.2 dBm at slow_hot,
+2.3 and 4.3 dBm at fast_cold). The peak VCE of an HBT passes 1.6 V from
+-10.0 dBm per tone at tt (-9.6 dBm at slow_hot), and a strong input still
+draws up to about 14 mA from the supply with EN low.
+
+Jammers
+~~~~~~~
+
+The jammer sweep of the same generator (sweeps/jammer_CORNER_codeN.txt)
+holds a -30 dBm tone at 1.6 GHz and steps a jammer at 0.85 or 1.85 GHz from
+-30 to +10 dBm in 5 dB steps, each step lasting 115 ns (200 ns at +10 dBm),
+with the tone's gain read with steps of at most 10 ps over the last two
+windows. The 1 dB figure is the jammer power at which the tone's gain
+first moves by 1 dB either way from its value at -30 dBm. The rectified
+bias raises the gain before it falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner and code
+     - 0.85 GHz, 1 dB point
+     - 0.85 GHz, supply at 0 and +10 dBm
+     - 1.85 GHz, 1 dB point
+     - 1.85 GHz, supply at 0 and +10 dBm
+   * - tt, code 0
+     - -9.2 dBm, falling
+     - 28.5, 20.0 mA
+     - -12.9 dBm, falling
+     - 17.5, 16.3 mA
+   * - tt, code 3
+     - -6.1 dBm, rising
+     - 31.0, 33.6 mA
+     - -11.3 dBm, rising
+     - 26.9, 37.7 mA
+   * - slow_hot, code 0
+     - -9.6 dBm, falling
+     - 16.0, 12.7 mA
+     - -9.2 dBm, falling
+     - 12.4, 11.7 mA
+
+Before it falls, the tone's gain rises by up to 0.6 dB (tt, code 0), 0.9 dB
+(slow_hot, code 0) and 1.9 dB (tt, code 3). The in-band input P1dB is
+-11.8 dBm at tt, so an out-of-band jammer desenses the part from about 2 to
+6 dB below its own compression point. The 0.85 GHz jammer at fast_cold and
+at slow_hot code 3 did not run. Every jammer run but 1.85 GHz at tt code 3
+misses the 0.5% settling bound on the supply current at its top step, by
+0.55 to 1.7%. RFIN's diode to GND passes 1 uA and 1 mA under the 0.85 GHz
+jammer at 2.1 and 4.7 dBm at tt code 0 (2.2 and 4.9 dBm at code 3, 0.1 and
+4.3 dBm at slow_hot).
 
 .. image:: compression.png
    :alt: output power against input power for codes 0 and 3
@@ -611,8 +701,8 @@ run at +10 dBm.
 
 The supply current rises with the input power because Q1's base-emitter
 junction rectifies the signal into the resistive base feed, which raises
-its mean current. A supply or a jammer budget must allow for 14 mA at tt
-and 26 mA at fast_cold with two tones of 0 dBm at code 0, and for 66 mA at
+its mean current. A supply or a jammer budget must allow for 13 mA at tt
+and 25 mA at fast_cold with two tones of 0 dBm at code 0, and for 64 mA at
 code 3, fast_cold. DUMP's feed coil carries that current at code 3 without
 a drop, so the QD units stay out of saturation up to code 3's rated input
 at both corners. With the resistive feed of 47 ohm alone they had
@@ -622,16 +712,16 @@ doc/failures.rst).
 The resonant load swings C2 above VCC, so the instantaneous VCE of the
 common-base units is far above its DC value of about 1.0 V. At code 0 it
 passes 1.6 V, the npn13G2's breakdown warning level, from two tones of
--23.3 dBm per tone at tt and -26.8 dBm at fast_cold, below the compression
-point. The part is rated to those inputs and not above them, because no
+-23.2 dBm per tone at tt, -26.7 dBm at fast_cold and -19.8 dBm at slow_hot,
+below the compression point. The part is rated to those inputs and not above them, because no
 run here shows what the HBTs survive beyond 1.6 V. The rating is
 conservative for the common-base units, whose bases are held at AC ground
 by their bypasses, while 1.6 V is the model's warning level near the
 open-base breakdown. No peak VCB comes near the kit's vbc_max of 5.1 V, so
 the peak VCE sets the rating.
 
-At code 3 C2's swing is 18 dB smaller, and the rating rises by 14.5 dB at
-tt and 16.9 dB at fast_cold. It rises by less than the step because Q1's
+At code 3 C2's swing is 18 dB smaller, and the rating rises by 14.3 dB at
+tt and 16.7 dB at fast_cold. It rises by less than the step because Q1's
 own swing does not step with the code. At code 3 Q1's peak VCE passes
 1.6 V first at tt, and at about the same input as the common-base units'
 at fast_cold. Codes 1 and 2 were not swept, so they are rated at
@@ -866,8 +956,9 @@ Every view is built from the sources of this tree:
        S-parameters of the amplifier at every corner and code, 0.1 to 10 GHz
    * - `make sweeps`
      - the tables in sweeps/: the model against coil Q and frequency, the
-       large-signal sweeps of codes 0 and 3 at tt and fast_cold, the EN
-       thresholds and the noise of every code
+       large-signal sweeps of codes 0 and 3 at tt, slow_hot and fast_cold
+       with EN high and low, the jammer sweeps, the EN thresholds and the
+       noise of every code
    * - `make flow`
      - the control logic through the kit's stock OpenROAD flow, in build/flow
    * - `make plots`

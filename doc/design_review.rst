@@ -521,7 +521,12 @@ diodes at the two RF pads (rf_esd).
      - The large-signal sweep reaches +10 dBm, adds slow_hot and a tone at
        0.85 GHz, runs with EN high and low, and records each diode's peak
        current and the inputs at which it passes 1 uA and 1 mA.
-     - make sweeps (sweeps/large_signal.py), recorded in the datasheet
+     - make sweeps (sweeps/large_signal.py), recorded in the datasheet: 23
+       of its 39 runs ran on this tree (open item sweeps_not_run). Neither
+       diode to VCC conducts. RFIN's diode to GND passes 1 uA from -1.8 to
+       4.1 dBm per tone with two tones, and RFOUT's from about -17 dBm at
+       code 0. With EN low the pad does not swing twice as far, because
+       Q1's junction clamps it through Cdc.
 
 Drawn output match
 ------------------
@@ -570,7 +575,14 @@ held out were met. U1 to U4 were repaired with the pad protection.
        "time step too small" after two attempts, so `make sweeps` exited
        with an error, and the one-tone sweep to +10 dBm meets the same
        solver.
-     - UNDECIDED_U3
+     - A third attempt in the stepped sweeps' deck (sweeps/steps.sp), with
+       Gear, reltol=1e-4 and the tones brought in over 3 ns, solved once for
+       the one-tone and two-tone sweeps. The one-tone sweep to +10 dBm
+       converged at every corner that ran, but the two-tone run still stops
+       136 ns into the +10 dBm step, on a peak of the envelope where Q1's
+       emitter-base junction is driven to -8 V. It stays a failed row and an
+       open item, out of reach after three attempts, with the figures of its
+       last two windows (output -2.05 dBm per tone, 30.9 mA).
      - make sweeps
    * - U4
      - low

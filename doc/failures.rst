@@ -561,3 +561,43 @@ every corner, where the faulted amplifier gives S21 of -48 to -55 dB, as
 the dead cascode should. The sparam bench now sets rshunt=1e11, which moves
 the healthy amplifier's supply current by under 0.1% and its S21 by under
 0.01 dB.
+
+Diode current read with its capacitance current
+-----------------------------------------------
+
+The first stepped sweep read each ESD diode's current as ngspice's id of
+the diode, which includes its junction capacitance's current. A diode to
+VCC, reverse-biased throughout, then read 6 uA at -20 dBm. The sweep now
+saves capcur beside id and subtracts it, so that the tables give the
+conduction current alone.
+
+Unsettled bias in short power steps
+-----------------------------------
+
+The stepped sweep first held each low-power step for 55 ns. The bias
+already moves at -32 dBm with two tones, and the supply current drifted by
+0.8 to 1.9% between the last two windows of a step, against the 0.5% bound.
+With the 0.85 GHz jammer it drifted by 1.5% at -30 dBm. The low steps now
+last 80 ns, and every jammer step 115 ns (200 ns at +10 dBm). The top steps
+of +4 to +10 dBm still last 160 ns, which the bias feed's 22 to 40 ns time
+constant at those powers does not reach, so most runs' top steps are marked
+unsettled in their tables.
+
+Gear's damping on the -30 dBm tone
+----------------------------------
+
+With Gear integration and a 20 ps step limit the jammer sweep read the
+-30 dBm tone's gain at 17.80 dB, about 0.1 dB under the AC figure, because
+Gear's damping grows with the step. The step limit is 10 ps in
+sweeps/steps.sp.
+
+Third attempt on the +10 dBm two-tone run
+-----------------------------------------
+
+The third attempt on the two-tone run of +10 dBm per tone at code 3 and tt
+used Gear with reltol=1e-4 and brought the tones in over 3 ns. It stops on
+"time step too small" in a Q1 unit 136 ns into the step, as the earlier two
+did, because the stop falls on a peak of the two-tone envelope, where Q1's
+emitter-base junction is driven to about -8 V, and not at the turn-on. The
+run stays a failed row of its table and an open item, with the figures of
+its last two windows before the stop.

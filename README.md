@@ -124,7 +124,7 @@ The crossings of the specification's ranges (slow and cold at the high supply, f
 
 ## Gain step
 
-The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz. In the large-signal sweep of `make sweeps` (sweeps/large_signal_CORNER_code3.txt) the QD units' collector-base junction stays reverse-biased up to +3.1 dBm per tone at tt and -9.3 dBm at fast_cold, above code 3's rated input of -8.7 and -9.9 dBm, where the 47 ohm feed alone let it go forward from -24.7 dBm at fast_cold.
+The common-base stage (cb_steer) is eight equal units, each of eight npn13G2 instances of one emitter at about 51 uA each. Unit 0 always conducts to C2. Each of units 1 to 7 is a pair, QLk with its collector on C2 and QDk with its collector on DUMP, and every emitter sits on CX. Q1, its bias, Cbe and the input match do not change with the code. DUMP is decoupled to GND by 59 pF of cap_cmim in seven pieces, so the dumped RF current does not return through the decoupling that LL shares. Its DC comes from VCC through a 10 nH coil outside the core (Ld, Q 15), because Q1's mean current rises to about 15 mA under a strong input and a resistive feed would drop it and saturate the QD units. 47 ohm of rppd in the core lie in parallel with Ld. They set DUMP's RF isolation and damp Ld against the decoupling near 210 MHz. In the large-signal sweep of `make sweeps` (sweeps/large_signal_CORNER_code3.txt) the QD units' collector-base junction stays reverse-biased up to +2.8 dBm per tone at tt and -8.9 dBm at fast_cold, above code 3's rated input of -8.9 and -10.0 dBm, where the 47 ohm feed alone let it go forward from -24.7 dBm at fast_cold.
 
 Every base of the array has its own 0.49 pF bypass and two HV PMOS switches, one to B2 and one to BOFF. BOFF sits 0.3 V below B2, which leaves an off unit's current far below 0.1% of an on unit's without reverse-biasing its base. Unit 0 has the same network with its switch to B2 held on. Each control Uk passes through its own level shifter (level_up), whose two outputs SLk and SDk drive the four switches of pair k, so QLk and QDk are never on together. A level shifter draws no static current except its weak pull (about 1 uA while Uk is high), which returns it to code 0 whenever VDD is absent.
 
@@ -196,7 +196,7 @@ layout/rules.py measures two of the kit's rules again on the built GDS, with KLa
 
 ## Pad protection
 
-Each RF pad carries one rf_esd cell, the kit's diodevdd_2kv from the pad to VCC and its diodevss_2kv from GND to the pad. At RFIN it sits on the pad side of Lb and at RFOUT after Cout, so both pads stay at the 0 V of the 50 ohm ports and both junctions are reverse-biased. The rating is the kit cells' 2 kV HBM, which no bench here simulates, and the rail clamp that carries a strike from VCC to GND must come from the chip's pad ring. One cell adds 73.9 to 79.5 fF at its pad over the corners (row pad_capacitance of `signoff run signoff/rf_esd.toml`, limit 80 fF), of which the junctions are 49.2 to 54.8 fF and the wiring inside the kit cells' combs the rest. Lb (10.2 nH), Le (0.75 nH) and LL (7.3 nH) are centred with the cells in place. Against the same parts without rf_esd in the same deck, the diodes cost at most 0.46 dB of S11 (fast_cold, code 3), -0.003 dB of noise figure and -0.06 dB of IIP3 at tt, and the supply current with EN low stays at 0.113 uA at fast_cold. ONSET_SENTENCE
+Each RF pad carries one rf_esd cell, the kit's diodevdd_2kv from the pad to VCC and its diodevss_2kv from GND to the pad. At RFIN it sits on the pad side of Lb and at RFOUT after Cout, so both pads stay at the 0 V of the 50 ohm ports and both junctions are reverse-biased. The rating is the kit cells' 2 kV HBM, which no bench here simulates, and the rail clamp that carries a strike from VCC to GND must come from the chip's pad ring. One cell adds 73.9 to 79.5 fF at its pad over the corners (row pad_capacitance of `signoff run signoff/rf_esd.toml`, limit 80 fF), of which the junctions are 49.2 to 54.8 fF and the wiring inside the kit cells' combs the rest. Lb (10.2 nH), Le (0.75 nH) and LL (7.3 nH) are centred with the cells in place. Against the same parts without rf_esd in the same deck, the diodes cost at most 0.46 dB of S11 (fast_cold, code 3), -0.003 dB of noise figure and -0.06 dB of IIP3 at tt, and the supply current with EN low stays at 0.113 uA at fast_cold. Neither diode to VCC conducts in any sweep. RFOUT's diode to GND is the first to conduct, from about -17 dBm per tone with two tones at code 0, which lies above the part's rated -23.2 dBm at tt, and RFIN's from about 0 dBm per tone. The datasheet gives the onsets, and the gain of a -30 dBm tone under jammers at 0.85 and 1.85 GHz, whose 1 dB points lie at -9.2 and -12.9 dBm at tt and code 0.
 
 ## Bias, enable and standby
 
@@ -243,7 +243,7 @@ make plots      # the datasheet's plots in doc/, from the Touchstone files and t
 make layout-plot  # the layout picture above, from the built GDS
 ```
 
-`make sweeps` runs its generators one after another, PARALLEL runs at a time (2 unless you set it). The tables now in sweeps/ were written on this tree, by each generator called on its own. The large-signal generator, at seven runs at a time on 8 cores with other runs beside it, took 83 min of wall time and 570 min of CPU for its 100 runs on a 4 dB grid. One of those runs, two tones of +10 dBm at code 3 and tt, stops in ngspice, so the target exits with an error and its table records the failed row.
+`make sweeps` runs its generators one after another, PARALLEL runs at a time (2 unless you set it). The tables now in sweeps/ were written on this tree, by each generator called on its own. The large-signal generator steps the input power up within one ngspice run a signal, and plans 39 runs over the large-signal, EN-low and jammer tables. At three runs at a time on 8 cores, beside CI and other runs, 23 of them finished in 2 h 54 min of wall time and about 8.1 h of CPU, one was stopped unfinished and 15 were not started, and their rows read "not run" (the open item sweeps_not_run). A run takes 0.3 to 0.8 h of CPU, because strong drive pulls ngspice's step down to 2 to 3 ps. The two-tone step of +10 dBm per tone stops in ngspice at every corner and code that reached it, so the target exits with an error and its tables record the failed rows (the open item large_signal_twotone_10dbm).
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
