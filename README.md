@@ -247,7 +247,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 22 min 24 s of wall time and 85 min of CPU (83.4 min user and 1.9 min system), while the sweeps of `make sweeps` ran three simulations at a time beside it, so its wall time is longer than it would be alone. Of the configuration signoff/lna.toml, the function bench takes about 21 min of CPU over its four corners, the noise bench about 13 min with its 30 mismatch samples, the iip3 and dc benches about 6 min each and the pad diodes' cost benches under 3 min (times read from the run folders of an earlier sign-off run). doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 16 min 40 s of wall time and 83 min of CPU (81.8 min user and 1.7 min system). An earlier clean-clone run of the same code, with the sweeps of `make sweeps` running three simulations at a time beside it, took 22 min 24 s and 85 min of CPU. Of the configuration signoff/lna.toml, the function bench takes about 21 min of CPU over its four corners, the noise bench about 13 min with its 30 mismatch samples, the iip3 and dc benches about 6 min each and the pad diodes' cost benches under 3 min (times read from the run folders of an earlier sign-off run). doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
 
 ## Layout of the tree
 
