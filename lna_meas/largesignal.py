@@ -335,14 +335,20 @@ def current_onset(rows, level, label="diode current"):
     return first_crossing(logged, math.log10(level), label)
 
 
-def compression_point(rows, drop=1.0):
-    """Return the input power where the gain has fallen drop dB below that of the lowest row."""
+def lowest_gain(rows, label, lowest="power"):
+    """Return the rows in order of power and the gain of the lowest, which must have converged."""
     rows = sorted(rows, key=lambda row: row[0])
     if not rows:
-        raise SweepError("gain: no rows")
-    lowest_power, small_signal = rows[0]
-    if small_signal is None:
-        raise SweepError(f"gain: the run at the lowest input power, {lowest_power:g} dBm, failed")
+        raise SweepError(f"{label}: no rows")
+    lowest_power, gain = rows[0]
+    if gain is None:
+        raise SweepError(f"{label}: the run at the lowest {lowest}, {lowest_power:g} dBm, failed")
+    return rows, gain
+
+
+def compression_point(rows, drop=1.0):
+    """Return the input power where the gain has fallen drop dB below that of the lowest row."""
+    rows, small_signal = lowest_gain(rows, "gain", "input power")
 
     # the crossing of the loss below the small-signal gain
     loss = [(power, None if gain is None else small_signal - gain) for power, gain in rows]
@@ -354,12 +360,7 @@ def gain_shift_point(rows, shift=1.0):
 
     The answer is the crossing and the direction, "up" or "down".
     """
-    rows = sorted(rows, key=lambda row: row[0])
-    if not rows:
-        raise SweepError("gain shift: no rows")
-    lowest_power, reference = rows[0]
-    if reference is None:
-        raise SweepError(f"gain shift: the run at the lowest power, {lowest_power:g} dBm, failed")
+    rows, reference = lowest_gain(rows, "gain shift")
     moved = [(power, None if gain is None else abs(gain - reference)) for power, gain in rows]
     point = first_crossing(moved, shift, "gain shift")
     if isinstance(point, str):

@@ -41,27 +41,21 @@ SETTLE_POUT_DB = 0.05
 # current moves the bias, which settles with a time constant of about 22 ns
 # after an overshoot that grows with the power. The windows are whole common
 # periods of the tones read.
+TWO_TONES = {
+    "tones": 2, "f1": 1.60e9, "f2": 1.64e9, "grid": 0, "steps": 13, "window": 25e-9,
+    "first_time": 80e-9, "step_time": 80e-9, "long_time": 125e-9, "long_from": 3,
+    "top_time": 160e-9, "top_from": 9,
+}
+JAMMER = {
+    "tones": 3, "f1": 0.85e9, "f2": 1.60e9, "grid": 1, "steps": 9, "window": 20e-9,
+    "first_time": 115e-9, "step_time": 115e-9, "long_time": 115e-9, "long_from": 1,
+    "top_time": 200e-9, "top_from": 8,
+}
 SIGNALS = {
-    "twotone": {
-        "tones": 2, "f1": 1.60e9, "f2": 1.64e9, "grid": 0, "steps": 13, "window": 25e-9,
-        "first_time": 80e-9, "step_time": 80e-9, "long_time": 125e-9, "long_from": 3,
-        "top_time": 160e-9, "top_from": 9,
-    },
-    "onetone": {
-        "tones": 1, "f1": 1.60e9, "f2": 1.64e9, "grid": 0, "steps": 13, "window": 25e-9,
-        "first_time": 80e-9, "step_time": 80e-9, "long_time": 125e-9, "long_from": 3,
-        "top_time": 160e-9, "top_from": 9,
-    },
-    "jammer_085": {
-        "tones": 3, "f1": 0.85e9, "f2": 1.60e9, "grid": 1, "steps": 9, "window": 20e-9,
-        "first_time": 115e-9, "step_time": 115e-9, "long_time": 115e-9, "long_from": 1,
-        "top_time": 200e-9, "top_from": 8,
-    },
-    "jammer_185": {
-        "tones": 3, "f1": 1.85e9, "f2": 1.60e9, "grid": 1, "steps": 9, "window": 20e-9,
-        "first_time": 115e-9, "step_time": 115e-9, "long_time": 115e-9, "long_from": 1,
-        "top_time": 200e-9, "top_from": 8,
-    },
+    "twotone": TWO_TONES,
+    "onetone": {**TWO_TONES, "tones": 1},
+    "jammer_085": JAMMER,
+    "jammer_185": {**JAMMER, "f1": 1.85e9},
 }
 
 # With EN low the bias is off, so every step only holds its windows. A strong
