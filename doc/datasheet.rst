@@ -3,16 +3,19 @@ L-band low-noise amplifier on IHP SG13G2
 
 The amplifier is the first stage of a GPS receiver at 1.6 GHz. It is a
 cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant
-load, and its noise match and power match fall on the same 50 ohm source. A
-cap_cmim from the input device's base to its emitter (Cbe) moves the input
-stage's optimum source resistance onto 50 ohm, the emitter coil Le sets the
-real part of the input impedance to 50 ohm, and the base coil Lb tunes out
-the rest. The common-base stage is an array of eight equal units that
-steers part of the signal current away from the load, which gives four gain
-states 6 dB apart. At typical and at full gain the amplifier gives 17.7 dB
-with a noise figure of 1.11 dB from 6.9 mW at 2.0 V. Both RF pads carry
-the kit's 2 kV ESD diodes. EN turns every current
-off, and the part then draws under 0.12 uA.
+load. Its input stage's optimum source resistance and its input resistance
+both fall on 50 ohm. A cap_cmim from the input device's base to its emitter
+(Cbe) moves that optimum onto 50 ohm, the emitter coil Le sets the real part
+of the input impedance, and the base coil Lb tunes out the rest. At RFIN,
+Lb's loss moves the whole amplifier's noise optimum above 50 ohm, so the
+noise figure from a 50 ohm source lies a little above the amplifier's
+minimum. The common-base stage is an array of eight equal units that steers
+part of the signal current away from the load, which gives four gain states
+6 dB apart. At typical and at full gain the amplifier gives 17.7 dB with a
+noise figure of 1.11 dB from 6.9 mW at 2.0 V. Both RF pads carry the kit's
+2 kV ESD diodes. EN low turns off the part's own currents, and its VCC pin
+then draws under 0.12 uA. IREF is then shorted to GND, so the reference
+current flows on until you switch its source off.
 
 Every figure here comes from ngspice on lna_core and the output match
 extracted by Magic from their layouts (capacitance only) and on rf_esd's
@@ -77,7 +80,8 @@ Ports
        Cout; ESD diodes to VCC and GND (rf_esd)
    * - EN
      - input
-     - enable, active high, 0 to VCC
+     - enable, active high, 0 to VCC; low turns off the part's own currents
+       and shorts IREF to GND
    * - IREF
      - input
      - 100 uA reference current into the pin
@@ -281,7 +285,7 @@ named beside it.
      - 0.23
      - us
      - extracted, function, slow_cold
-   * - Supply current with EN low
+   * - VCC pin current with EN low (reference current not counted)
      - 0.029
      - 0.066
      - 0.113
@@ -434,7 +438,7 @@ same parts without rf_esd in the same run (esd_cost and esd_iip3 benches of
 
 A negative cost means that the circuit with the diodes does better, since
 the amplifier is centred with them. The S11 cost is largest at fast_cold in
-code 3, whose match the pad capacitance detunes most. The supply current
+code 3, whose match the pad capacitance detunes most. The VCC pin current
 with EN low is 0.113 uA at fast_cold (function bench), of which the
 diodes' reverse leakage at 2.1 V is a few pA.
 
@@ -804,8 +808,10 @@ EN high turns the amplifier on. Within 0.23 us of the EN edge the supply
 current is within 5% of its final value, at every corner, and it overshoots
 by 4.5% at most (fast_cold). EN low shorts the reference node through an HV
 NMOS, which turns off the mirror and Q1, opens the cascode divider at its
-top, and leaves a keeper that holds CX at VCC / 2. The part then draws 0.029
-to 0.113 uA.
+top, and leaves a keeper that holds CX at VCC / 2. The VCC pin then draws
+0.029 to 0.113 uA. The reference current flows on through the HV NMOS to
+GND until its source is switched off, and it is not counted in that
+figure.
 
 EN is a CMOS input on the VCC domain. From a DC sweep through 1 kohm at
 every corner (sweeps/en_threshold.txt), VIL is 0.885 to 0.937 V and VIH

@@ -593,3 +593,26 @@ held out were met. U1 to U4 were repaired with the pad protection.
        the project's gate-level rows follow with the same reason. The flow
        bench now runs once, in 48 s of wall time.
      - signoff run signoff/lna.toml (one flow run)
+
+Standby and noise claims
+------------------------
+
+The README and the datasheet were reviewed by reading and by runs outside
+the project on the extracted top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - low
+     - Documents said EN low stops every current, and both matches hold at
+       RFIN.
+     - Narrowed: IREF's current flows on to GND; the matches meet at the
+       input stage, and Lb's loss lifts RFIN's noise optimum.
+     - documents only

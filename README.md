@@ -1,6 +1,6 @@
 # L-band LNA for GPS on IHP SG13G2
 
-This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz, with a programmable gain step. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load, and it reaches the noise match and the power match at the same source impedance. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
+This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz, with a programmable gain step. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load. Its input stage's optimum source resistance and its input resistance both fall on 50 ohm. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. At RFIN, Lb's loss moves the whole amplifier's noise optimum above 50 ohm, so the noise figure from a 50 ohm source lies a little above the amplifier's minimum. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
 
 The common-base stage is an array of eight equal units that steers part of Q1's signal current away from the load, so S21 steps by 6 dB a code while the input match and the input stage's noise stay as they are. A control logic with a three-wire write port sets the code, and reset or a missing logic supply gives code 0, the specified state. The core (lna_core), the output match (output_match) and the pad protection (rf_esd, one at each RF pad) are drawn in Magic, each from a Tcl script, and every figure below comes from their extracted netlists. The four coils (Lb, Le, the load coil LL and DUMP's feed coil Ld) are lumped models outside the drawn blocks, and the control logic is outside them too. RFIN and RFOUT each reach the outside through a bond pad, and each pad carries the kit's 2 kV ESD diodes to VCC and to GND.
 
@@ -111,7 +111,7 @@ The benches print more figures than the rows judge. These come from the same run
 | gain at code 3 in the whole circuit (dB) | -0.45 | 0.41 | -1.96 | 0.67 | function |
 | settling after SEN, code 3 and code 0 (ns) | 31, 30 | 36, 33 | 39, 43 | 25, 21 | function |
 | VDD's static current at code 0 (uA) | 0.0002 | 0.0000 | 0.0001 | 0.0003 | dc |
-| supply current with EN low (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
+| VCC pin current with EN low, reference current not counted (uA) | 0.066 | 0.029 | 0.043 | 0.113 | function |
 | overshoot of the supply current at turn-on (%) | 1.6 | 0.9 | 0.2 | 4.5 | function |
 
 Ropt is held within 10% of 50 ohm at typical, where it is 49.5 ohm. delta peaks at 0.1 GHz, where both ports reflect through their DC blocks. The gain change is read at 2.1 V, and the level shifters flip at slow_cold there with VDD at 1.08 V. The noise match is held by the row ropt (Ropt within 10% of 50 ohm at tt).
@@ -196,13 +196,13 @@ layout/rules.py measures two of the kit's rules again on the built GDS, with KLa
 
 ## Pad protection
 
-Each RF pad carries one rf_esd cell, the kit's diodevdd_2kv from the pad to VCC and its diodevss_2kv from GND to the pad. At RFIN it sits on the pad side of Lb and at RFOUT after Cout, so both pads stay at the 0 V of the 50 ohm ports and both junctions are reverse-biased. The rating is the kit cells' 2 kV HBM, which no bench here simulates, and the rail clamp that carries a strike from VCC to GND must come from the chip's pad ring. One cell adds 73.9 to 79.5 fF at its pad over the corners (row pad_capacitance of `signoff run signoff/rf_esd.toml`, limit 80 fF), of which the junctions are 49.2 to 54.8 fF and the wiring inside the kit cells' combs the rest. Lb (10.2 nH), Le (0.75 nH) and LL (7.3 nH) are centred with the cells in place. Against the same parts without rf_esd in the same deck, the diodes cost at most 0.46 dB of S11 (fast_cold, code 3), -0.003 dB of noise figure and -0.06 dB of IIP3 at tt, and the supply current with EN low stays at 0.113 uA at fast_cold. Neither diode to VCC conducts in any sweep. RFOUT's diode to GND is the first to conduct, from about -17 dBm per tone with two tones at code 0, which lies above the part's rated -23.2 dBm at tt, and RFIN's from about 0 dBm per tone. The datasheet gives the onsets, and the gain of a -30 dBm tone under jammers at 0.85 and 1.85 GHz, whose 1 dB points lie at -9.2 and -12.9 dBm at tt and code 0.
+Each RF pad carries one rf_esd cell, the kit's diodevdd_2kv from the pad to VCC and its diodevss_2kv from GND to the pad. At RFIN it sits on the pad side of Lb and at RFOUT after Cout, so both pads stay at the 0 V of the 50 ohm ports and both junctions are reverse-biased. The rating is the kit cells' 2 kV HBM, which no bench here simulates, and the rail clamp that carries a strike from VCC to GND must come from the chip's pad ring. One cell adds 73.9 to 79.5 fF at its pad over the corners (row pad_capacitance of `signoff run signoff/rf_esd.toml`, limit 80 fF), of which the junctions are 49.2 to 54.8 fF and the wiring inside the kit cells' combs the rest. Lb (10.2 nH), Le (0.75 nH) and LL (7.3 nH) are centred with the cells in place. Against the same parts without rf_esd in the same deck, the diodes cost at most 0.46 dB of S11 (fast_cold, code 3), -0.003 dB of noise figure and -0.06 dB of IIP3 at tt, and the VCC pin current with EN low stays at 0.113 uA at fast_cold. Neither diode to VCC conducts in any sweep. RFOUT's diode to GND is the first to conduct, from about -17 dBm per tone with two tones at code 0, which lies above the part's rated -23.2 dBm at tt, and RFIN's from about 0 dBm per tone. The datasheet gives the onsets, and the gain of a -30 dBm tone under jammers at 0.85 and 1.85 GHz, whose 1 dB points lie at -9.2 and -12.9 dBm at tt and code 0.
 
 ## Bias, enable and standby
 
 The reference is four npn13G2 units of one emitter, diode-connected through Rmatch = 35 Rfeed, against Q1's 14 units of ten emitters, so Q1 carries 35 times the reference. Rfeed (5 kohm) feeds B1 from the reference node, and the filter capacitors on that node (CF of 9.6 pF and CF2 of 1.6 pF) are the reference loop's dominant pole. They also hold Q1 off on a fast supply ramp until the bases of the common-base units are up. A 0.1 pF capacitor across Rmatch (CL) cancels most of the pole at the reference's base. On the extracted core a 5% step of the reference current overshoots the reference node by 19% at fast_cold and not at all at the other corners. Because there is no beta helper, every HBT of the bias sits at one Vbe. The mirror's base-current error, (N + 1) / beta, keeps Q1 near 3.25 mA rather than 3.5 mA, which the gain and power budgets allow. The cascode base B2 comes from an rppd divider whose lower leg ends in a diode-connected npn13G2 at the common-base units' current density, so CX sits near VCC / 2. B2 is bypassed by 12 pF of cap_cmim in six pieces, with their bottom plates on VCC rather than GND. B2's DC level follows VCC with a slope of about 0.8, so a bypass to VCC carries B2 with a fast step of VCC and the divider makes up only the rest. With the bypass on GND, a dip of VCC from 2.1 to 1.2 V and back left B2 behind while C2 rose with VCC, and the common-base units reached 1.46 V on the recovery at slow_cold ("Review of the gain-step mode", finding Q). With the bypass on VCC the largest VCE over that dip is 1.20 V, at slow_cold (brownout bench, the project's row vce_brownout). BOFF, a tap on the lower leg of the divider 0.3 V below B2, is the off level of the steering array's bases.
 
-EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin, which turns off the reference and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and the common-base units share the supply and none sees more than 1.05 V at 2.1 V. The standby current is leakage and the keeper's tens of nA, under 0.12 uA at every corner.
+EN high turns the amplifier on. EN low drives ENB high through an HV CMOS inverter on VCC. An HV NMOS then shorts the IREF pin to GND, which turns off the reference units and, through Rfeed, Q1, while an HV PMOS header opens the cascode divider at its top. With both devices off, a keeper of two identical diode-connected long HV PMOS devices, each in its own well, holds CX at VCC / 2, so Q1 and the common-base units share the supply and none sees more than 1.05 V at 2.1 V. The part's own currents are then off: the VCC pin draws leakage and the keeper's tens of nA, under 0.12 uA at every corner. The reference current is not among them: it flows on into IREF and through the HV NMOS to GND until its source is switched off.
 
 B2 rises within about 30 ns of the EN edge, while Q1 needs about 100 ns to turn on. The base-emitter capacitance of the common-base units would carry CX up with B2 and overstress Q1. A reservoir of about 2.5 kohm (RH) in series with 3.0 pF takes that charge, and it carries no DC current. The 3.0 pF is split into 1.35 pF to GND (CHL) and 1.65 pF to VCC (CHU). On an EN edge VCC stands still and both halves hold CX. On a supply ramp they divide VCC, so CX follows about VCC / 2 while B2 and Q1 are still off and the common-base units do not take the whole supply. CHU is the larger half by about the rest of CX's capacitance to ground. The largest VCE of any HBT over a rising and a falling EN edge is 1.16 V at 2.1 V, and over a 100 ns supply ramp to 2.1 V with EN tied to the supply it is 1.15 V.
 
@@ -214,7 +214,7 @@ Every bench drives RFIN from 50 ohm through the bond pad (150 fF of the kit's cp
 |---|---|---|
 | RFIN | input | 50 ohm source through the bond pad, DC-blocked inside the core; ESD diodes to VCC and GND |
 | RFOUT | output | into 50 ohm through the bond pad, DC-blocked by Cout; ESD diodes to VCC and GND |
-| EN | input | 0 to VCC, active high; low turns every current off |
+| EN | input | 0 to VCC, active high; low turns off the part's own currents and shorts IREF to GND |
 | IREF | input | 100 uA reference current sunk into the pin |
 | VCC | supply | 1.9 to 2.1 V |
 | VDD | supply | logic supply, 1.08 to 1.32 V; when it is absent the gain step returns to code 0 |
