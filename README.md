@@ -1,6 +1,6 @@
 # L-band LNA for GPS on IHP SG13G2
 
-This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz, with a programmable gain step. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load. Its input stage's optimum source resistance and its input resistance both fall on 50 ohm. A cap_cmim from the input device's base to its emitter (Cbe) moves the input stage's optimum source resistance onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. At RFIN, Lb's loss moves the whole amplifier's noise optimum above 50 ohm, so the noise figure from a 50 ohm source lies a little above the amplifier's minimum. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
+This IP is the low-noise amplifier of a GPS receiver at 1.6 GHz, with a programmable gain step. It is a cascode of npn13G2 HBTs with inductive emitter degeneration and a resonant load. Its input stage's optimum source resistance and its input resistance both fall on 50 ohm. A cap_cmim from the input device's base to its emitter (Cbe) moves that optimum onto 50 ohm. The emitter coil Le then sets the real part of the input impedance to 50 ohm, and the base coil Lb tunes out the rest at 1.6 GHz. At RFIN, Lb's loss moves the whole amplifier's noise optimum above 50 ohm, so the noise figure from a 50 ohm source lies a little above the amplifier's minimum. A current mirror with a resistive base feed biases the input device from a 100 uA reference, a resistor divider with a diode-connected HBT biases the cascode base, and an LC network matches the output to 50 ohm. The supply is 1.9 to 2.1 V and the temperature -40 to 85 C.
 
 The common-base stage is an array of eight equal units that steers part of Q1's signal current away from the load, so S21 steps by 6 dB a code while the input match and the input stage's noise stay as they are. A control logic with a three-wire write port sets the code, and reset or a missing logic supply gives code 0, the specified state. The core (lna_core), the output match (output_match) and the pad protection (rf_esd, one at each RF pad) are drawn in Magic, each from a Tcl script, and every figure below comes from their extracted netlists. The four coils (Lb, Le, the load coil LL and DUMP's feed coil Ld) are lumped models outside the drawn blocks, and the control logic is outside them too. RFIN and RFOUT each reach the outside through a bond pad, and each pad carries the kit's 2 kV ESD diodes to VCC and to GND.
 
