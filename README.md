@@ -247,7 +247,7 @@ make layout-plot  # the layout picture above, from the built GDS
 
 After `make`, `signoff run signoff/lna.toml` and `signoff sim` work from any shell in the project root. The benches' scripts and the model bench run through `bin/venv-python`, which starts the Python of `build/venv` and stops with a message that names `make` when that environment has not been built.
 
-CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree with 8 cores and an empty HOME it took 16 min 40 s of wall time and 83 min of CPU (81.8 min user and 1.7 min system). An earlier clean-clone run of the same code, with the sweeps of `make sweeps` running three simulations at a time beside it, took 22 min 24 s and 85 min of CPU. Of the configuration signoff/lna.toml, the function bench takes about 21 min of CPU over its four corners, the noise bench about 13 min with its 30 mismatch samples, the iip3 and dc benches about 6 min each and the pad diodes' cost benches under 3 min (times read from the run folders of an earlier sign-off run). doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
+CI runs `bash .ci/run`, which installs the system packages, prints `signoff/pending` and calls `make test`. On a clean clone of this tree but its last commit, which changed this paragraph and signoff/pending alone, with 8 cores and an empty HOME, it took 20 min 1 s of wall time and 108 min of CPU (106.2 min user and 2.1 min system). A clean clone of the commit before, which differs from it in the README alone, took 17 min 41 s and 97 min of CPU (95.0 min user and 1.9 min system). Two earlier clean-clone runs of the same circuits, benches and configurations, whose code differs only in the sweep generators that CI reaches through pytest alone, took 16 min 40 s and 83 min of CPU, and 22 min 24 s and 85 min with the sweeps of `make sweeps` running three simulations at a time beside them. The last two runs lie above the aim of at most 90 min of CPU (open item ci_cpu_time); why the same work took 83 to 108 min was not traced. Of the configuration signoff/lna.toml, the function bench takes about 21 min of CPU over its four corners, the noise bench about 13 min with its 30 mismatch samples, the iip3 and dc benches about 6 min each and the pad diodes' cost benches under 3 min (times read from the run folders of an earlier sign-off run). doc/failures.rst records the three trials on the function bench. The OpenROAD flow bench runs once, at tt, because its rows name that corner alone: the flow times its own slow and fast corners, and no analog corner changes it. `signoff sim -j 1 signoff/lna.toml flow` took 48 s of wall time. The GDS is built, never committed.
 
 ## Layout of the tree
 
